@@ -1,0 +1,26 @@
+* Bootstrapped sampling switch
+.subckt bootstrap_switch in out on onb vdd vss
+
+* main switch
+XM1 out gate in vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ Ron 30 to 33 ohm at tt, at most 35 at ss and ff
+
+* boost capacitor, 1 pF
+XC1 bt bb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ two 0.5 pF units, boosted Vgs about 0.93 vdd
+XC2 bt bb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+
+* recharge while off
+XM2 bt gate vdd bt sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ refills bt in the 31 ns off time
+XM3 bb onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, bb has the whole off time to settle
+
+* connect boost capacitor while on
+XM4 gate pg bt bt sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ charges the gate within 0.5 ns at ss
+XM5 bb gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves bb to in at turn-on
+XM6 pg gate bb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pg at in, so XM4 sees vdd
+XM7 pg on bb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts XM4 before the gate rises
+XM8 pg gate bt bt sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps XM4 off while the gate is low
+
+* gate pull-down
+XM9 gate vdd mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps XM10 below vdd
+XM10 mid onb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens in 0.3 ns at ss, outruns XM4
+
+.ends bootstrap_switch

@@ -1,0 +1,84 @@
+* Non-overlapping phase generator
+.subckt nonoverlap track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
+
+* enables
+* Each and/or pair gives a true and a complement enable with matched delay, so every output has two inverter stages after it.
+Xen_trk strobe track vss vss vdd vdd trk_en sky130_fd_sc_hd__and2b_2
+Xen_trkb strobe track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or2b_1
+Xen_strobe trk decide vss vss vdd vdd strobe_en sky130_fd_sc_hd__and2b_1
+Xen_ser ref1 stack vss vss vdd vdd ser_en sky130_fd_sc_hd__and2b_1
+Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__or2b_1
+Xen_ref1 stack serb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and2b_1
+Xen_ref1b stack serb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__or2b_1
+Xen_dpos ref2 pos vss vss vdd vdd dpos_en sky130_fd_sc_hd__and2b_2
+Xen_dposb ref2 pos vss vss vdd vdd dposb_en sky130_fd_sc_hd__or2b_2
+Xen_dneg ref2 neg vss vss vdd vdd dneg_en sky130_fd_sc_hd__and2b_2
+Xen_dnegb ref2 neg vss vss vdd vdd dnegb_en sky130_fd_sc_hd__or2b_2
+Xen_ref2 pos neg dposb dnegb vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4bb_2
+Xen_ref2b pos neg dposb dnegb vss vss vdd vdd ref2b_en sky130_fd_sc_hd__or4bb_2
+* trk driver
+XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+XMout_trk_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32  $ 350 fF, 130 ps edges at ss_cold
+XMout_trk_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=9.135 pd=57.48 ps=67.06
+
+XMpre_trkb_n trkb_n trkb_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpre_trkb_p trkb_n trkb_en vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMout_trkb_n trkb trkb_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 120 fF
+XMout_trkb_p trkb trkb_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* strobe driver
+XMpre_strobe_n strobe_n strobe_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpre_strobe_p strobe_n strobe_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMout_strobe_n strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 30 fF
+XMout_strobe_p strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ser driver
+XMpre_ser_n ser_n ser_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_ser_p ser_n ser_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_ser_n ser ser_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF, two switch controls
+XMout_ser_p ser ser_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+XMpre_serb_n serb_n serb_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_serb_p serb_n serb_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_serb_n serb serb_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
+XMout_serb_p serb serb_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* ref1 driver
+XMpre_ref1_n ref1_n ref1_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_ref1_p ref1_n ref1_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_ref1_n ref1 ref1_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
+XMout_ref1_p ref1 ref1_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+XMpre_ref1b_n ref1b_n ref1b_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_ref1b_p ref1b_n ref1b_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_ref1b_n ref1b ref1b_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
+XMout_ref1b_p ref1b ref1b_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* dpos driver
+XMpre_dpos_n dpos_n dpos_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpre_dpos_p dpos_n dpos_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+XMout_dpos_n dpos dpos_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 100 fF
+XMout_dpos_p dpos dpos_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+XMpre_dposb_n dposb_n dposb_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpre_dposb_p dposb_n dposb_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+XMout_dposb_n dposb dposb_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 100 fF
+XMout_dposb_p dposb dposb_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* dneg driver
+XMpre_dneg_n dneg_n dneg_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpre_dneg_p dneg_n dneg_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+XMout_dneg_n dneg dneg_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 100 fF
+XMout_dneg_p dneg dneg_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+XMpre_dnegb_n dnegb_n dnegb_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpre_dnegb_p dnegb_n dnegb_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+XMout_dnegb_n dnegb dnegb_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 100 fF
+XMout_dnegb_p dnegb dnegb_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* ref2 driver
+XMpre_ref2_n ref2_n ref2_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_ref2_p ref2_n ref2_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_ref2_n ref2 ref2_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
+XMout_ref2_p ref2 ref2_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+XMpre_ref2b_n ref2b_n ref2b_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_ref2b_p ref2b_n ref2b_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_ref2b_n ref2b ref2b_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
+XMout_ref2b_p ref2b ref2b_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+.ends nonoverlap
