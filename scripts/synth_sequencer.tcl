@@ -1,0 +1,57 @@
+# Sequencer synthesis to sky130_fd_sc_hd
+# Run from the project root: TMPDIR=/tmp yosys -c scripts/synth_sequencer.tcl
+
+yosys -import
+
+set pdk $::env(PDK_ROOT)/sky130A
+set liberty $pdk/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set output build/sequencer.json
+
+# Collect the cells kept out of synthesis
+set dont_use {}
+foreach list {drc_exclude.cells no_synth.cells} {
+    set handle [open $pdk/libs.tech/openlane/sky130_fd_sc_hd/$list]
+    foreach cell [split [read $handle] "\n"] {
+        set cell [string trim $cell]
+        if {$cell ne "" && [string index $cell 0] ne "#"} {
+            lappend dont_use -dont_use $cell
+        }
+    }
+    close $handle
+}
+
+# Read and elaborate
+read_slang rtl/sequencer.sv --top sequencer
+hierarchy -check -top sequencer
+synth -top sequencer -flatten
+
+# Map flip-flops and logic
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
+opt_clean -purge
+
+# Buffer every output so no flop or gate drives an analog load directly
+# Each port wire is renamed to an internal net and a fresh port is tied to it,
+# which insbuf then turns into a buffer cell.
+yosys cd sequencer
+foreach port {track decide pos neg stack ready sign} {
+    yosys rename $port ${port}_core
+    yosys delete -port w:${port}_core
+    yosys add -output $port 1
+    yosys connect -set $port ${port}_core
+}
+yosys cd ..
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# Number the instances
+yosys rename -enumerate -pattern u% t:*
+
+# Report and write
+read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
+check -assert
+stat -liberty $liberty
+file mkdir build
+select sequencer
+write_json -selected $output
