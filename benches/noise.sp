@@ -1,0 +1,176 @@
+kavos noise: held output noise in both shift directions, and the sampling capacitors
+.include spice/kavos_core.spice
+.include spice/bootstrap_switch.spice
+.include spice/vcm_switch.spice
+.include spice/strongarm.spice
+
+* supply and references through 10 ohm
+Vsupply vdd 0 {vdd}
+Vcm vcm_source 0 {vcm}
+Rcm vcm_source vcm 10
+Vhalf vhalf_source 0 {vhalf}
+Rhalf vhalf_source vhalf 10
+
+* reference for .noise only; the output noise does not depend on it
+Vnoise noise_ref 0 DC 0 AC 1
+Rnoise noise_ref 0 1k noisy=0
+
+* phases: track, decide, shift, then stack held; DC values are the hold state
+Vtrk trk_source 0 DC 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+Vtrkb trkb_source 0 DC {vdd} PWL(0 0 20n 0 20.1n {vdd})
+Vref1 ref1_source 0 DC 0 PWL(0 {vdd} 32n {vdd} 32.1n 0)
+Vref1b ref1b_source 0 DC {vdd} PWL(0 0 32n 0 32.1n {vdd})
+Vref2 ref2_source 0 DC 0 PWL(0 {vdd} 26n {vdd} 26.1n 0)
+Vref2b ref2b_source 0 DC {vdd} PWL(0 0 26n 0 26.1n {vdd})
+Vshift shift_source 0 DC {vdd} PWL(0 0 27n 0 27.1n {vdd})
+Vshiftb shiftb_source 0 DC 0 PWL(0 {vdd} 27n {vdd} 27.1n 0)
+Vser ser_source 0 DC {vdd} PWL(0 0 33n 0 33.1n {vdd})
+Vserb serb_source 0 DC 0 PWL(0 {vdd} 33n {vdd} 33.1n 0)
+Xbtrk trk_source 0 0 vdd vdd trk sky130_fd_sc_hd__buf_8
+Xbtrkb trkb_source 0 0 vdd vdd trkb sky130_fd_sc_hd__buf_4
+Xbref1 ref1_source 0 0 vdd vdd ref1 sky130_fd_sc_hd__buf_2
+Xbref1b ref1b_source 0 0 vdd vdd ref1b sky130_fd_sc_hd__buf_2
+Xbref2 ref2_source 0 0 vdd vdd ref2 sky130_fd_sc_hd__buf_2
+Xbref2b ref2b_source 0 0 vdd vdd ref2b sky130_fd_sc_hd__buf_2
+Xbshift shift_source 0 0 vdd vdd shift sky130_fd_sc_hd__buf_4
+Xbshiftb shiftb_source 0 0 vdd vdd shiftb sky130_fd_sc_hd__buf_4
+Xbser ser_source 0 0 vdd vdd ser sky130_fd_sc_hd__buf_2
+Xbserb serb_source 0 0 vdd vdd serb sky130_fd_sc_hd__buf_2
+
+* inputs through 50 ohm: core a +0.6 V shifted by pos, b +0.2 V by pos, c -0.6 V by neg
+Bsa src_pa 0 V = {vcm} + 0.3
+Bna src_na 0 V = {vcm} - 0.3
+Bsb src_pb 0 V = {vcm} + 0.1
+Bnb src_nb 0 V = {vcm} - 0.1
+Bsc src_pc 0 V = {vcm} - 0.3
+Bnc src_nc 0 V = {vcm} + 0.3
+Rpa src_pa inpa 50
+Rna src_na inna 50
+Rpb src_pb inpb 50
+Rnb src_nb innb 50
+Rpc src_pc inpc 50
+Rnc src_nc innc 50
+
+* cores, each loaded by two idle comparators
+Xa inpa inna outpa outna vcm vhalf trk trkb ref1 ref1b ref2 ref2b shift shiftb 0 vdd ser serb vdd 0 kavos_core
+Xb inpb innb outpb outnb vcm vhalf trk trkb ref1 ref1b ref2 ref2b shift shiftb 0 vdd ser serb vdd 0 kavos_core
+Xc inpc innc outpc outnc vcm vhalf trk trkb ref1 ref1b ref2 ref2b 0 vdd shift shiftb ser serb vdd 0 kavos_core
+Xla1 outpa outna 0 la1q la1qb vdd 0 strongarm
+Xla2 outpa outna 0 la2q la2qb vdd 0 strongarm
+Xlb1 outpb outnb 0 lb1q lb1qb vdd 0 strongarm
+Xlb2 outpb outnb 0 lb2q lb2qb vdd 0 strongarm
+Xlc1 outpc outnc 0 lc1q lc1qb vdd 0 strongarm
+Xlc2 outpc outnc 0 lc2q lc2qb vdd 0 strongarm
+
+* noiseless DC pins for the nodes that float in hold, set from the transient
+* They only fix the operating point of .noise, so they must add no noise of their own.
+.subckt pin node value
+Rpin node value 1e12 noisy=0
+.ends pin
+Vpa1 pa1 0 0
+Vpa2 pa2 0 0
+Vpa3 pa3 0 0
+Vpa4 pa4 0 0
+Vpa5 pa5 0 0
+Vpa6 pa6 0 0
+Vpa7 pa7 0 0
+Vpa8 pa8 0 0
+Vpa9 pa9 0 0
+Vpa10 pa10 0 0
+Xpa1 outpa pa1 pin
+Xpa2 outna pa2 pin
+Xpa3 xa.b1p pa3 pin
+Xpa4 xa.b1n pa4 pin
+Xpa5 xa.b2p pa5 pin
+Xpa6 xa.b2n pa6 pin
+Xpa7 xa.xssp.bt pa7 pin
+Xpa8 xa.xssn.bt pa8 pin
+Xpa9 xa.xdnvp.bt pa9 pin
+Xpa10 xa.xupvn.bt pa10 pin
+Vpc1 pc1 0 0
+Vpc2 pc2 0 0
+Vpc3 pc3 0 0
+Vpc4 pc4 0 0
+Vpc5 pc5 0 0
+Vpc6 pc6 0 0
+Vpc7 pc7 0 0
+Vpc8 pc8 0 0
+Vpc9 pc9 0 0
+Vpc10 pc10 0 0
+Xpc1 outpc pc1 pin
+Xpc2 outnc pc2 pin
+Xpc3 xc.b1p pc3 pin
+Xpc4 xc.b1n pc4 pin
+Xpc5 xc.b2p pc5 pin
+Xpc6 xc.b2n pc6 pin
+Xpc7 xc.xssp.bt pc7 pin
+Xpc8 xc.xssn.bt pc8 pin
+Xpc9 xc.xupvp.bt pc9 pin
+Xpc10 xc.xdnvn.bt pc10 pin
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 8
+save v(outpa) v(outna) v(outpb) v(outnb) v(outpc) v(outnc)
++ v(xa.b1p) v(xa.b1n) v(xa.b2p) v(xa.b2n) v(xa.xssp.bt) v(xa.xssn.bt) v(xa.xdnvp.bt) v(xa.xupvn.bt)
++ v(xc.b1p) v(xc.b1n) v(xc.b2p) v(xc.b2n) v(xc.xssp.bt) v(xc.xssn.bt) v(xc.xupvp.bt) v(xc.xdnvn.bt)
+tran 20p 60n 0 0.1n
+
+* hold values at the end of the record
+let last = length(time) - 1
+let held_a = v(outpa)[last] - v(outna)[last]
+let held_b = v(outpb)[last] - v(outnb)[last]
+let held_c = v(outpc)[last] - v(outnc)[last]
+let gain_hold = (held_a - held_b) / 0.4
+
+* pin each floating node where the transient left it
+let k = 1
+foreach node v(outpa) v(outna) v(xa.b1p) v(xa.b1n) v(xa.b2p) v(xa.b2n) v(xa.xssp.bt) v(xa.xssn.bt) v(xa.xdnvp.bt) v(xa.xupvn.bt)
+  let value = {$node}[last]
+  alter vpa$&k dc = $&value
+  let k = k + 1
+end
+let k = 1
+foreach node v(outpc) v(outnc) v(xc.b1p) v(xc.b1n) v(xc.b2p) v(xc.b2n) v(xc.xssp.bt) v(xc.xssn.bt) v(xc.xupvp.bt) v(xc.xdnvn.bt)
+  let value = {$node}[last]
+  alter vpc$&k dc = $&value
+  let k = k + 1
+end
+
+* integrate the held output noise over the full band, each direction
+delete all
+noise v(outpa, outna) vnoise dec 20 1k 1T
+setplot noise2
+let hold_down = onoise_total^2
+echo "hold_down $&hold_down" > noise.txt
+noise v(outpc, outnc) vnoise dec 20 1k 1T
+setplot noise4
+let hold_up = onoise_total^2
+echo "hold_up $&hold_up" >> noise.txt
+
+* read the hold gain and the capacitor units from the first plot
+setplot tran1
+echo "gain_hold $&gain_hold" >> noise.txt
+foreach side p n
+  foreach plate c1 c2
+    let total = 0
+    let unit = 0
+    while unit lt 8
+      set device = "@c.xa.x$plate$side$&unit"
+      let total = total + {$device}.c1[capacitance]
+      let unit = unit + 1
+    end
+    echo "$plate $side $&total" >> noise.txt
+  end
+  let total = 0
+  let unit = 0
+  while unit lt 16
+    set device = "@c.xa.xcx$side$&unit"
+    let total = total + {$device}.c1[capacitance]
+    let unit = unit + 1
+  end
+  echo "cx $side $&total" >> noise.txt
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+* Sequencer decision race bench
+.include build/sequencer.spice
+
+* sweep
+* Conversion k decides at the edge 1.05n + (8 + 8k) * 6.25n. The sign_in edge of
+* conversion k lands at offset + (k - 20) * 10p from it, so 41 conversions cover
+* offset - 200p to offset + 200p with one sign_in edge each.
+.param period = 6.25n
+.param step = 10p
+.param offset = 0
+.param half = {8*period + step}
+
+* supply
+VDD vddsrc 0 {vdd}
+RDD vddsrc vdd 0.5
+VSS vss 0 0
+
+* clock, 160 MHz through a clock buffer
+VCLK clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2 - 100p} {period})
+XCLK clksrc vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+
+* reset, released in the middle of the fourth period
+VRST rstsrc 0 pwl(0 0 {1.05n + 3.5*period - 50p} 0 {1.05n + 3.5*period + 50p} {vdd})
+XRST rstsrc vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* comparator decision, toggled once a conversion
+VSIGN signsrc 0 pulse(0 {vdd} {1n + 8*period - 20*step + offset} 100p 100p {half - 100p} {2*half})
+XSIGN signsrc vss vss vdd vdd sign_in sky130_fd_sc_hd__buf_2
+
+* calibration off
+XCALEN vss vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2
+XCALSIGN vss vss vss vdd vdd cal_sign sky130_fd_sc_hd__buf_2
+
+* device under test
+XDUT clk rst_n sign_in cal_en cal_sign track decide pos neg stack ready sign vdd vss sequencer
+
+* loads, 50 fF estimated wire and switch gate each
+CTRACK track 0 50f
+CDECIDE decide 0 50f
+CPOS pos 0 50f
+CNEG neg 0 50f
+CSTACK stack 0 50f
+CREADY ready 0 50f
+CSIGN sign 0 50f
+
+* run
+.save v(clk) v(sign_in) v(pos) v(neg) v(sign) v(vdd)
+.tran 50p 2078n
+
+.control
+run
+
+* Build level vectors
+let threshold = v(vdd)[0] / 2
+let both_high = (v(pos) gt threshold) * (v(neg) gt threshold)
+let both_low = (v(pos) lt threshold) * (v(neg) lt threshold)
+let sign_high = v(sign) gt threshold
+
+* Check every conversion
+* The both-low window opens 1 ns after the middle of period 4, to allow for the
+* clock-to-output delay of the shift registers, and closes at the end of hold.
+let bad = 0
+let captured_new = 0
+let conversion = 0
+while conversion < 41
+  let edge = 1.05e-9 + (8 + 8 * conversion) * 6.25e-9
+  let frame = (time ge edge - 4 * 6.25e-9) * (time le edge + 4 * 6.25e-9 + 1e-9)
+  let shifted = (time ge edge + 0.5 * 6.25e-9 + 1e-9) * (time le edge + 4 * 6.25e-9)
+  let overlap = vecmax(both_high * frame)
+  let gap = vecmax(both_low * shifted)
+  if overlap > 0 | gap > 0
+    let bad = bad + 1
+    echo "conversion $&conversion bad: overlap $&overlap gap $&gap"
+  end
+  let settled = (time ge edge + 1.5 * 6.25e-9) * (time le edge + 1.6 * 6.25e-9)
+  let captured = vecmax(sign_high * settled)
+  let expected = 1 - conversion + 2 * floor(conversion / 2)
+  if captured = expected
+    let captured_new = captured_new + 1
+  end
+  let conversion = conversion + 1
+end
+
+echo "bad = $&bad"
+echo "conversions = $&conversion"
+echo "captured_new = $&captured_new"
+.endc
+.end
