@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from kavos.conversions import find_conversions, stack_edges
+from kavos.waves import WaveError, read_table
+from synthetic import VDD, stage_record, write_table
+
+VDS = [0.1, -0.3, 0.6]
+RESIDUES = [0.188 - 0.68, -0.564 + 0.68, 1.128 - 0.68]
+SIGNS = [1, -1, 1]
+
+
+def test_conversions_read_before_ready_falls():
+    print("three conversions with known residues")
+    found = find_conversions(stage_record(VDS, RESIDUES, SIGNS), VDD)
+    assert [c.vd for c in found] == pytest.approx(VDS)
+    assert [c.residue for c in found] == pytest.approx(RESIDUES)
+    assert [c.d1 for c in found] == SIGNS
+    assert [c.ready_pulses for c in found] == [1, 1, 1]
+
+
+def test_extra_ready_pulse_is_counted():
+    print("a second ready pulse inside one conversion")
+    found = find_conversions(stage_record(VDS, RESIDUES, SIGNS, extra_ready=[10e-9 + 50e-9 + 33e-9]), VDD)
+    assert [c.ready_pulses for c in found] == [1, 2, 1]
+
+
+def test_stack_edge_is_the_clock_edge_before_stack():
+    print("stack edges sit on clock edges")
+    table = stage_record(VDS, RESIDUES, SIGNS)
+    edges = stack_edges(table, VDD, find_conversions(table, VDD))
+    starts = 10e-9 + np.arange(3) * 50e-9
+    assert edges == pytest.approx(starts + 5 * 6.25e-9, abs=0.06e-9)
+
+
+def test_record_roundtrip_and_missing_signal(tmp_path):
+    print("written record reads back, a missing signal fails")
+    table = stage_record(VDS, RESIDUES, SIGNS)
+    write_table(tmp_path / "waves.txt", table)
+    back = read_table(tmp_path / "waves.txt", required=("trk", "ready"))
+    assert back["out_p"] == pytest.approx(table["out_p"])
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "waves.txt", required=("xp_p",))
+
+
+@pytest.mark.parametrize("case", ["garbled_waves.txt", "short_row_waves.txt", "no_such_file.txt"])
+def test_garbled_records_fail(case):
+    print(f"case {case}")
+    from pathlib import Path
+    with pytest.raises(WaveError):
+        read_table(Path(__file__).parent / "cases" / case)
