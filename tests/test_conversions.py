@@ -25,6 +25,26 @@ def test_extra_ready_pulse_is_counted():
     assert [c.ready_pulses for c in found] == [1, 2, 1]
 
 
+def test_power_up_glitch_is_not_a_conversion():
+    print("track and ready pulse once during the supply ramp")
+    table = stage_record(VDS, RESIDUES, SIGNS, t0=20e-9)
+    glitch = (table["time"] < 0.6e-9) | ((table["time"] > 1.2e-9) & (table["time"] < 1.8e-9))
+    table["trk"][glitch] = VDD
+    table["ready"][(table["time"] > 1.5e-9) & (table["time"] < 2.4e-9)] = VDD
+    found = find_conversions(table, VDD)
+    assert [c.vd for c in found] == pytest.approx(VDS)
+    assert [c.ready_pulses for c in found] == [1, 1, 1]
+
+
+def test_short_track_only_fails():
+    print("a record whose track pulses are all too short")
+    table = stage_record(VDS, RESIDUES, SIGNS)
+    table["trk"][:] = 0.0
+    table["trk"][(table["time"] > 15e-9) & (table["time"] < 20e-9)] = VDD
+    with pytest.raises(WaveError):
+        find_conversions(table, VDD)
+
+
 def test_stack_edge_is_the_clock_edge_before_stack():
     print("stack edges sit on clock edges")
     table = stage_record(VDS, RESIDUES, SIGNS)

@@ -7,6 +7,7 @@ import numpy as np
 from .waves import WaveError, crossings, value_at
 
 READ_BEFORE_READY_FALL = 0.5e-9
+MIN_TRACK = 12.5e-9
 
 
 @dataclass
@@ -23,11 +24,21 @@ def find_conversions(table, vdd):
     # take each sample where track falls at the samplers
     time = table["time"]
     half = vdd / 2
-    samples = crossings(time, table["trk"], half, "fall")
+    track_rises = crossings(time, table["trk"], half, "rise")
+    track_falls = crossings(time, table["trk"], half, "fall")
     ready_rises = crossings(time, table["ready"], half, "rise")
     ready_falls = crossings(time, table["ready"], half, "fall")
+
+    # Skip track pulses shorter than two periods. The flip-flops power up in an
+    # unknown state and may pulse track during the supply ramp, before reset acts.
+    samples = []
+    for fall in track_falls:
+        rises = track_rises[track_rises < fall]
+        if len(rises) and fall - rises[-1] >= MIN_TRACK:
+            samples.append(fall)
+    samples = np.array(samples)
     if len(samples) == 0:
-        raise WaveError("track never falls in the record")
+        raise WaveError("track never falls after a whole track phase")
 
     # read each residue 0.5 ns before the last ready pulse of its window ends
     found = []
