@@ -1,5 +1,6 @@
 * Sequencer decision race bench
 .include build/sequencer.spice
+.include spice/nonoverlap.spice
 
 * sweep
 * Conversion k decides at the edge 1.05n + (8 + 8k) * 6.25n. The sign_in edge of
@@ -34,17 +35,28 @@ XCALSIGN vss vss vss vdd vdd cal_sign sky130_fd_sc_hd__buf_2
 * device under test
 XDUT clk rst_n sign_in cal_en cal_sign track decide pos neg stack ready sign vdd vss sequencer
 
-* loads, 50 fF estimated wire and switch gate each
-CTRACK track 0 50f
-CDECIDE decide 0 50f
-CPOS pos 0 50f
-CNEG neg 0 50f
-CSTACK stack 0 50f
+* phase drivers behind the sequencer
+XPHASE track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss nonoverlap
+
+* loads, the core's switch gates and estimated wire
 CREADY ready 0 50f
 CSIGN sign 0 50f
+Ctrk trk 0 350f
+Ctrkb trkb 0 120f
+Cstrobe strobe 0 30f
+Cref1 ref1 0 60f
+Cref1b ref1b 0 60f
+Cser ser 0 60f
+Cserb serb 0 60f
+Cref2 ref2 0 60f
+Cref2b ref2b 0 60f
+Cdpos dpos 0 100f
+Cdposb dposb 0 100f
+Cdneg dneg 0 100f
+Cdnegb dnegb 0 100f
 
 * run
-.save v(clk) v(sign_in) v(pos) v(neg) v(sign) v(vdd)
+.save v(clk) v(sign_in) v(pos) v(neg) v(dpos) v(dneg) v(sign) v(vdd)
 .tran 50p 2078n
 
 .control
@@ -52,8 +64,8 @@ run
 
 * Build level vectors
 let threshold = v(vdd)[0] / 2
-let both_high = (v(pos) gt threshold) * (v(neg) gt threshold)
-let both_low = (v(pos) lt threshold) * (v(neg) lt threshold)
+let both_high = (v(pos) gt threshold) * (v(neg) gt threshold) + (v(dpos) gt threshold) * (v(dneg) gt threshold)
+let both_low = (v(pos) lt threshold) * (v(neg) lt threshold) + (v(dpos) lt threshold) * (v(dneg) lt threshold)
 let sign_high = v(sign) gt threshold
 
 * Check every conversion

@@ -16,5 +16,6 @@ measurement took that track fall as a sample.
 
 The measurement takes a sample only where track falls after at least two
 clock periods high, which a real track phase (three periods) always gives.
-A unit test plants such pulses before the first conversion. Every switch
-but R1 and R2 is open in reset, so the pulses do not reach the first sample.
+A unit test plants such pulses before the first conversion. The first real
+track phase samples afresh for three periods, so the pulses do not reach
+the first conversion.
