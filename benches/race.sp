@@ -2,6 +2,9 @@
 .include build/sequencer.spice
 .include spice/nonoverlap.spice
 
+* KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
+.option klu
+
 * sweep
 * Conversion k decides at the edge 1.05n + (8 + 8k) * 6.25n. The sign_in edge of
 * conversion k lands at offset + (k - 20) * 10p from it, so 41 conversions cover

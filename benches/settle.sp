@@ -8,6 +8,9 @@ kavos settle: small, mid and full-scale steps, and 50 mV shifted the wrong way
 .include build/sequencer.spice
 .include benches/stage.inc
 
+* KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
+.option klu
+
 * timing: reset leaves between clock edges, conversion k starts at t0 + k tc
 .param t0 = 44.75n tc = 50n
 

@@ -8,6 +8,9 @@ kavos sfdr: six DC conversions, a lead-in and 32 of a full-scale sine
 .include build/sequencer.spice
 .include benches/stage.inc
 
+* KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
+.option klu
+
 * coherent record: 15 cycles in 32 samples at 20 MS/s
 .param t0 = 44.75n tc = 50n fs = 20Meg points = 32 cycles = 15
 .param fin = {fs*cycles/points}

@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+FINISHED = "Simulation executed from .control section"
 BENCHES = ["function", "transfer", "sfdr", "settle", "noise", "offset", "swing"]
 
 
@@ -14,6 +15,8 @@ def run_seconds(folder):
     logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
     if not deck.exists() or not logs:
         raise FileNotFoundError(f"{folder} holds no finished run")
+    if FINISHED not in (folder / "run.log").read_text(errors="replace"):
+        raise FileNotFoundError(f"ngspice did not finish in {folder}")
     return max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime
 
 

@@ -27,7 +27,7 @@ All figures are from the schematic (no layout or model exists yet). "Whole run" 
 | gain (each half) | 1.80 to 2.00 V/V | 1.889, 1.894 | 1.581, 1.899 | 1.888, 1.889 | whole run, transfer | unmet at ss_cold |
 | shift_v | printed | 0.683 V | 0.605 V | 0.675 V | whole run, transfer | |
 | settling | at most 1 mV | | 81.0 mV | | whole run, settle | unmet |
-| snr (85 C, estimate) | at least 70 dB | 74.39 dB | 74.52 dB | not read | noise runs of 2026-12-22 | met where read |
+| snr (85 C, estimate) | at least 70 dB | 74.39 dB | 74.52 dB | 73.87 dB | noise runs of 2026-12-22 without KLU | met |
 | offset_sigma (40 samples) | at most 12 mV | 5.06 mV | | | whole run, offset | met |
 | node_range (margin) | at least 0 V | -0.155 V | -0.323 V | 0.094 V | whole run, swing | unmet |
 | sfdr, sfdr_mismatch, power | 62 dB, 62 dB, 0.5 mW | not finished | not finished | not finished | whole run, sfdr | pending |
