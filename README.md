@@ -19,7 +19,7 @@ The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_0
 
 ## Results
 
-All figures are from the schematic (no layout or model exists yet). "Whole run" is the `signoff run signoff/kavos.toml` started on 2026-12-22, which had not finished its sfdr and noise runs when this table was written; "function tt" is `signoff sim signoff/kavos.toml function --corner tt`.
+All figures are from the schematic (no layout or model exists yet). "Whole run" is the `signoff run signoff/kavos.toml` of 2026-12-22 (ended in SIGNOFF FAIL), in which every sfdr run ran out of its time-out and every noise run stopped at once; the noise figures come from separate `signoff sim` runs without KLU. "function tt" is `signoff sim signoff/kavos.toml function --corner tt`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ All figures are from the schematic (no layout or model exists yet). "Whole run" 
 | snr (85 C, estimate) | at least 70 dB | 74.39 dB | 74.52 dB | 73.87 dB | noise runs of 2026-12-22 without KLU | met |
 | offset_sigma (40 samples) | at most 12 mV | 5.06 mV | | | whole run, offset | met |
 | node_range (margin) | at least 0 V | -0.155 V | -0.323 V | 0.094 V | whole run, swing | unmet |
-| sfdr, sfdr_mismatch, power | 62 dB, 62 dB, 0.5 mW | not finished | not finished | not finished | whole run, sfdr | pending |
+| sfdr, sfdr_mismatch, power | 62 dB, 62 dB, 0.5 mW | timed out | timed out | timed out | whole run, sfdr | no figure |
 
 The worst settling, the low gain at ss_cold and part of the spread come from the first conversion after reset, described in `doc/notes/vcm_switch_first_conversion.md`.
 
