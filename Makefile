@@ -17,9 +17,10 @@ build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/netl
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# main job: the function bench at the typical corner
+# main job: the function bench at the typical corner, then its table of conversions
 function: all
 	$(SIM) function --corner tt
+	@cat build/signoff/kavos.sim.function/spec/function/tt/post.log
 
 # unit tests, then the whole sign-off
 test: deps all

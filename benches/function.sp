@@ -16,7 +16,7 @@ kavos function: power-up, reset and sixteen DC conversions
 
 * supply ramp, reset, no forced sign
 Vsupply vdd 0 PWL(0 0 10n {vdd})
-Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
+Vrst rst_source 0 PWL(0 0 34.65n 0 34.75n {vdd})
 Vcal cal_source 0 0
 Vcalsign cal_sign_source 0 0
 

@@ -19,7 +19,7 @@ Xdrv_neg neg_src 0 0 vdd vdd neg sky130_fd_sc_hd__buf_2
 Xdrv_stack stack_src 0 0 vdd vdd stack sky130_fd_sc_hd__buf_2
 
 * device under test
-Xdut track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
+Xdut 0 track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
 
 * loads
 Ctrk trk 0 350f

@@ -23,8 +23,8 @@ VSS vss 0 0
 VCLK clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2 - 100p} {period})
 XCLK clksrc vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* reset, released in the middle of the fourth period
-VRST rstsrc 0 pwl(0 0 {1.05n + 3.5*period - 50p} 0 {1.05n + 3.5*period + 50p} {vdd})
+* reset, released in the middle of the third period; idle falls at the next edge and period 0 starts one later
+VRST rstsrc 0 pwl(0 0 {1.05n + 2.5*period - 50p} 0 {1.05n + 2.5*period + 50p} {vdd})
 XRST rstsrc vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * comparator decision, toggled once a conversion
@@ -36,10 +36,10 @@ XCALEN vss vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2
 XCALSIGN vss vss vss vdd vdd cal_sign sky130_fd_sc_hd__buf_2
 
 * device under test
-XDUT clk rst_n sign_in cal_en cal_sign track decide pos neg stack ready sign vdd vss sequencer
+XDUT clk rst_n sign_in cal_en cal_sign idle track decide pos neg stack ready sign vdd vss sequencer
 
 * phase drivers behind the sequencer
-XPHASE track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss nonoverlap
+XPHASE idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss nonoverlap
 
 * loads, the core's switch gates and estimated wire
 CREADY ready 0 50f
@@ -59,7 +59,7 @@ Cdneg dneg 0 100f
 Cdnegb dnegb 0 100f
 
 * run
-.save v(clk) v(sign_in) v(pos) v(neg) v(dpos) v(dneg) v(sign) v(vdd)
+.save v(clk) v(sign_in) v(pos) v(neg) v(dpos) v(dneg) v(ser) v(sign) v(vdd)
 .tran 50p 2078n
 
 .control
@@ -67,26 +67,39 @@ run
 
 * Build level vectors
 let threshold = v(vdd)[0] / 2
-let both_high = (v(pos) gt threshold) * (v(neg) gt threshold) + (v(dpos) gt threshold) * (v(dneg) gt threshold)
-let both_low = (v(pos) lt threshold) * (v(neg) lt threshold) + (v(dpos) lt threshold) * (v(dneg) lt threshold)
+let dpos_high = v(dpos) gt threshold
+let dneg_high = v(dneg) gt threshold
+let ser_high = v(ser) gt threshold
+let either = (v(dpos) + v(dneg) + abs(v(dpos) - v(dneg))) / 2
 let sign_high = v(sign) gt threshold
 
 * Check every conversion
-* The both-low window opens 1 ns after the middle of period 4, to allow for the
-* clock-to-output delay of the shift registers, and closes at the end of hold.
+* Bad: dpos and dneg both high at any time in the conversion, or not exactly one
+* of them high from the rise of ser to the end of hold.
 let bad = 0
 let captured_new = 0
+let delay_max_ps = 0
 let conversion = 0
 while conversion < 41
   let edge = 1.05e-9 + (8 + 8 * conversion) * 6.25e-9
   let frame = (time ge edge - 4 * 6.25e-9) * (time le edge + 4 * 6.25e-9 + 1e-9)
-  let shifted = (time ge edge + 0.5 * 6.25e-9 + 1e-9) * (time le edge + 4 * 6.25e-9)
-  let overlap = vecmax(both_high * frame)
-  let gap = vecmax(both_low * shifted)
+  let held = ser_high * (time ge edge) * (time le edge + 4 * 6.25e-9)
+  let overlap = vecmax(dpos_high * dneg_high * frame)
+  let gap = vecmax(held * ((dpos_high + dneg_high) ne 1))
   if overlap > 0 | gap > 0
     let bad = bad + 1
     echo "conversion $&conversion bad: overlap $&overlap gap $&gap"
   end
+
+  * delay from the falling clock edge of shift to dpos or dneg
+  let from_edge = edge + 1e-9
+  meas tran t_clock_fall when v(clk)=$&threshold fall=1 from=$&from_edge
+  meas tran t_shift when either=$&threshold rise=1 from=$&t_clock_fall
+  let delay_ps = (t_shift - t_clock_fall) * 1e12
+  if delay_ps > delay_max_ps
+    let delay_max_ps = delay_ps
+  end
+
   let settled = (time ge edge + 1.5 * 6.25e-9) * (time le edge + 1.6 * 6.25e-9)
   let captured = vecmax(sign_high * settled)
   let expected = 1 - conversion + 2 * floor(conversion / 2)
@@ -99,5 +112,6 @@ end
 echo "bad = $&bad"
 echo "conversions = $&conversion"
 echo "captured_new = $&captured_new"
+echo "shift_delay_ps = $&delay_max_ps"
 .endc
 .end

@@ -1,4 +1,4 @@
-kavos sfdr: six DC conversions, a lead-in and 32 of a full-scale sine
+kavos sfdr: four DC conversions, the fold both ways, a lead-in and 32 of a full-scale sine
 .include spice/kavos.spice
 .include spice/kavos_core.spice
 .include spice/bootstrap_switch.spice
@@ -15,21 +15,21 @@ kavos sfdr: six DC conversions, a lead-in and 32 of a full-scale sine
 .param t0 = 44.75n tc = 50n fs = 20Meg points = 32 cycles = 15
 .param fin = {fs*cycles/points}
 
-* supply, reset, no forced sign
-Vsupply vdd 0 {vdd}
-Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
-Vcal cal_source 0 0
-Vcalsign cal_sign_source 0 0
+* supply ramp and reset
+Vsupply vdd 0 PWL(0 0 10n {vdd})
+Vrst rst_source 0 PWL(0 0 34.65n 0 34.75n {vdd})
 
-* half the differential input: DC conversions for G and S, then the sine
+* force D1 = +1, then -1, on the two conversions at vd = 0
+Vcal cal_source 0 PWL(0 0 {t0+4*tc+0.5n} 0 {t0+4*tc+0.6n} {vdd} {t0+6*tc+0.5n} {vdd} {t0+6*tc+0.6n} 0)
+Vcalsign cal_sign_source 0 PWL(0 0 {t0+4*tc+0.5n} 0 {t0+4*tc+0.6n} {vdd} {t0+5*tc+0.5n} {vdd} {t0+5*tc+0.6n} 0)
+
+* half the differential input: DC conversions for G, vd = 0 twice for S, then the sine
 Vdc dc_half 0 PWL(0 0
 + {t0+0*tc} 0       {t0+0*tc+1n} 0.150
 + {t0+1*tc} 0.150   {t0+1*tc+1n} -0.150
 + {t0+2*tc} -0.150  {t0+2*tc+1n} 0.300
 + {t0+3*tc} 0.300   {t0+3*tc+1n} -0.300
-+ {t0+4*tc} -0.300  {t0+4*tc+1n} 0.375
-+ {t0+5*tc} 0.375   {t0+5*tc+1n} -0.375
-+ {t0+6*tc} -0.375  {t0+6*tc+1n} 0)
++ {t0+4*tc} -0.300  {t0+4*tc+1n} 0)
 Vsine dc_half sine_half SIN(0 0.4 {fin} {t0+6*tc})
 Bsp src_p 0 V = {vcm} + v(sine_half)
 Bsn src_n 0 V = {vcm} - v(sine_half)

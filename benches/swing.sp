@@ -14,9 +14,9 @@ kavos swing: full scale in both signs, and 50 mV shifted the wrong way
 * timing: reset leaves between clock edges, conversion k starts at t0 + k tc
 .param t0 = 44.75n tc = 50n
 
-* supply and reset
-Vsupply vdd 0 {vdd}
-Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
+* supply ramp and reset
+Vsupply vdd 0 PWL(0 0 10n {vdd})
+Vrst rst_source 0 PWL(0 0 34.65n 0 34.75n {vdd})
 
 * force the direction against the input in the last two conversions
 Vcal cal_source 0 PWL(0 0 {t0+2*tc+0.5n} 0 {t0+2*tc+0.6n} {vdd})

@@ -14,9 +14,9 @@ kavos transfer: eight DC conversions in each sign half
 * timing: reset leaves between clock edges, conversion k starts at t0 + k tc
 .param t0 = 44.75n tc = 50n
 
-* supply, reset, no forced sign
-Vsupply vdd 0 {vdd}
-Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
+* supply ramp, reset, no forced sign
+Vsupply vdd 0 PWL(0 0 10n {vdd})
+Vrst rst_source 0 PWL(0 0 34.65n 0 34.75n {vdd})
 Vcal cal_source 0 0
 Vcalsign cal_sign_source 0 0
 

@@ -51,3 +51,65 @@ The plan of kavos was reviewed before any circuit was drawn, by working concrete
      - erodes the power margin
      - The sequencer's budget is 140 uW and the whole stage's 320 uW, against the 500 uW row.
      - ``sfdr`` bench prints ``power_mw`` at tt
+
+Findings after the first landing
+--------------------------------
+
+The first simulations of the whole stage, and a review of the revised plan with the measured figures in hand, showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1 and R2 were closed through reset, and a ``vcm_switch`` booster charges only while its switch is open. The first conversion after reset ran with uncharged boosters: 81.0 mV of settling error at ss_cold, a gain of 1.58 in one half, T1 at -0.455 V at tt, and three mismatch samples of sfdr at 23 to 40 dB through the fit of G and S.
+     - breaks settling, gain, node_range and sfdr_mismatch
+     - The sequencer raises ``idle`` while rst_n is low, and the phase drivers open every switch, R1 and R2 included, while it is high. No bench discards a conversion.
+     - ``settle`` at ss_cold, ``swing`` and ``function`` at every corner, each counting the first conversion after reset
+   * - An sfdr run took 9.8 minutes at tt and 17 at ff_hot, and did not finish in 30 minutes at ss_cold. The sequencer and phase drivers alone took 14 minutes for 2 us at ss_cold.
+     - the worst-corner SFDR row cannot be measured, and CI misses its aim
+     - Measure where the time goes, logic against core, and cut it where no figure moves. Faults rerun only short benches.
+     - ``doc/cpu.md``: each bench at each corner from one whole run, and the time of a whole ``.ci/run``
+   * - The race bench counted a conversion bad when dpos and dneg were both low 1 ns after the falling edge of shift. At ss_cold the chain from that edge takes longer, so all 41 conversions counted bad while the stage converted.
+     - the race test could not pass and would hide a real race
+     - A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. The bench prints the delay from the falling edge to dpos or dneg.
+     - ``race`` at ss_cold and ff_hot, by ``make blocks``
+   * - The transistor SFDR record is noiseless, because ngspice devices are silent in transient. A model that adds its 74 dB of noise to a 32-point record reads about 5 dB worse at ff_hot.
+     - breaks model_sfdr at ff_hot
+     - The model's 32-point comparison runs with its noise off, and the 1024-point SNDR record keeps it.
+     - ``model`` at every corner
+   * - Once the core is drawn, the netlist is flat with renumbered devices and renamed nets, and the noise deck read its capacitors and pinned nodes by hierarchical names.
+     - snr has no figure on the drawn core
+     - The noise bench finds C1, C2 and CX by the nets they join and pins inner nodes by names that the extracted netlist keeps.
+     - ``noise`` at every corner on the extracted core
+   * - SS conducting within 2.1 ns and then 6.6 time constants of 0.45 ns ends past the 5 ns of the settling row.
+     - breaks settling at ss_cold once extracted
+     - The stacked network settles with a time constant of at most 0.40 ns, extracted.
+     - ``settle`` at ss_cold prints ``tau_ns`` beside ``error_mv``
+   * - A least-squares S over six DC conversions takes up the transfer's curvature and any bad conversion. One conversion moved SFDR at ss_cold from 76.5 to 42.9 dB, and 0.5 mV of S moves it by up to 16 dB at tt.
+     - the sfdr rows measure the fit, not the stage
+     - S comes from vd = 0 converted once in each direction through cal_en, S = (r(D1 = -1) - r(D1 = +1))/2, as the SAR calibrates it. G is the mean slope of the two halves.
+     - ``sfdr`` at every corner and sample; the unit test that recovers a known S within 0.05 mV under a cubic transfer and gives its known SFDR
+   * - The finished design needs about 228 CPU-minutes a whole run at the first landing's speed, 114 minutes of runs on a 2-core machine before installs.
+     - the 120 minute CI limit on a 2-core machine
+     - A whole run is held to 190 CPU-minutes. No fault reruns an sfdr-length row.
+     - ``doc/cpu.md``: the CPU sum of one whole run, bench by bench
+   * - Break-before-make feedback from a boosted gate would delay SS by about 0.27 ns at ss_cold and put 2.4 to 2.8 V on a standard-cell input.
+     - breaks settling at ss_cold once extracted, and overstresses gate oxide
+     - Every feedback into the phase logic comes from a driver's rail-level output. The gaps are measured at the switch gates, boosted ones included.
+     - ``gaps`` at ss_cold and ff_hot, by ``make blocks``
+   * - Where the spurs lie near -86 to -90 dBc, 0.05 mV of error in S moves SFDR by several dB, and at reltol = 1e-4 the nodes behind S converge only to about 0.1 mV.
+     - model_sfdr would pass or fail by chance at tt and ff_hot
+     - The sfdr deck's tolerance is chosen by measurement, so that S moves by less than 0.02 mV when reltol is tightened tenfold.
+     - one pair of sfdr runs at tt and at ff_hot, recorded in ``doc/cpu.md``
+   * - With a synchronous reset and the clock stopped until release, the registers could wake in any period with idle low, R1 and R2 closed on uncharged boosters. In Icarus every output stayed unknown until the first edge.
+     - the first conversion after a reset with the clock stopped, and logic_reset
+     - Reset asserts without a clock on idle and on every register, the shift-direction registers included, and is released on a clock edge into period 0.
+     - the reset test in Icarus with the clock stopped through reset; ``function`` from reset at every corner
+   * - Decks that started at full supply asked the solver for an operating point with bistable latches and boost capacitors that have no DC path. Gmin stepping failed in 7 of 8 sfdr runs, and one mismatch sample fell back to a transient operating point that ran for over 43 minutes.
+     - sfdr_mismatch times out, and the state at the first conversion is left to the solver
+     - Every stage deck ramps the supply from 0 V with rst_n low.
+     - the run logs of every stage deck show no failed gmin or source stepping; the five sfdr_mismatch samples finish within their time-out

@@ -6,6 +6,7 @@ module sequencer (
     input  logic sign_in,
     input  logic cal_en,
     input  logic cal_sign,
+    output logic idle,
     output logic track,
     output logic decide,
     output logic pos,
@@ -25,10 +26,27 @@ module sequencer (
     assign next_period = period + 3'd1;
     assign decision    = cal_en ? cal_sign : sign_in;
 
+    // Leave reset on the first clock edge after rst_n rises
+    // Every register below is also cleared without a clock, and held by idle
+    // through that edge, so only this flop sees rst_n released near an edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            idle <= 1'b1;
+        else
+            idle <= 1'b0;
+    end
+
     // Count periods and register every step output
-    // The counter rests at 7 in reset, so the first edge after reset starts period 0.
-    always_ff @(posedge clk) begin
+    // The counter rests at 7 in reset, so the edge after idle falls starts period 0.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            period <= 3'd7;
+            track  <= 1'b0;
+            decide <= 1'b0;
+            late   <= 1'b0;
+            stack  <= 1'b0;
+            ready  <= 1'b0;
+        end else if (idle) begin
             period <= 3'd7;
             track  <= 1'b0;
             decide <= 1'b0;
@@ -46,8 +64,10 @@ module sequencer (
     end
 
     // Sample the decision at the edge that ends decide
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            sign <= 1'b0;
+        else if (idle)
             sign <= 1'b0;
         else if (decide)
             sign <= decision;
@@ -55,8 +75,11 @@ module sequencer (
 
     // Arm the shift direction half a period later
     // Cleared in periods 0 to 3 and held after period 4, so pos and neg fall only with late.
-    always_ff @(negedge clk) begin
-        if (!late) begin
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pos_armed <= 1'b0;
+            neg_armed <= 1'b0;
+        end else if (!late) begin
             pos_armed <= 1'b0;
             neg_armed <= 1'b0;
         end else if (!stack) begin

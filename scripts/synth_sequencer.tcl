@@ -34,7 +34,7 @@ opt_clean -purge
 # Each port wire is renamed to an internal net and a fresh port is tied to it,
 # which insbuf then turns into a buffer cell.
 yosys cd sequencer
-foreach port {track decide pos neg stack ready sign} {
+foreach port {idle track decide pos neg stack ready sign} {
     yosys rename $port ${port}_core
     yosys delete -port w:${port}_core
     yosys add -output $port 1
@@ -42,7 +42,6 @@ foreach port {track decide pos neg stack ready sign} {
 }
 yosys cd ..
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
-hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
 # Number the instances

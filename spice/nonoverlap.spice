@@ -1,5 +1,5 @@
 * Non-overlapping phase generator
-.subckt nonoverlap track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
+.subckt nonoverlap idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
 
 * enables
 * Each and/or pair gives a true and a complement enable with matched delay, so every output has two inverter stages after it.
@@ -8,14 +8,20 @@ Xen_trkb strobe track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or2b_1
 Xen_strobe trk decide vss vss vdd vdd strobe_en sky130_fd_sc_hd__and2b_1
 Xen_ser ref1 stack vss vss vdd vdd ser_en sky130_fd_sc_hd__and2b_1
 Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__or2b_1
-Xen_ref1 stack serb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and2b_1
-Xen_ref1b stack serb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__or2b_1
+Xen_ref1 stack serb idleb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and3b_1
+Xen_ref1b stack idle serb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__or3b_1
 Xen_dpos ref2 pos vss vss vdd vdd dpos_en sky130_fd_sc_hd__and2b_2
 Xen_dposb ref2 pos vss vss vdd vdd dposb_en sky130_fd_sc_hd__or2b_2
 Xen_dneg ref2 neg vss vss vdd vdd dneg_en sky130_fd_sc_hd__and2b_2
 Xen_dnegb ref2 neg vss vss vdd vdd dnegb_en sky130_fd_sc_hd__or2b_2
-Xen_ref2 pos neg dposb dnegb vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4bb_2
-Xen_ref2b pos neg dposb dnegb vss vss vdd vdd ref2b_en sky130_fd_sc_hd__or4bb_2
+Xen_ref2 pos_idle neg_idle dposb dnegb vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4bb_2
+Xen_ref2b pos_idle neg_idle dposb dnegb vss vss vdd vdd ref2b_en sky130_fd_sc_hd__or4bb_2
+* reset
+* Hold R1 and R2 open while idle, because a vcm_switch booster charges only while its switch is open.
+* pos and neg take the OR in both ref2 enables alike, so the shift delay stays equal in both directions.
+Xidle_inv idle vss vss vdd vdd idleb sky130_fd_sc_hd__inv_1
+Xen_pos_idle pos idle vss vss vdd vdd pos_idle sky130_fd_sc_hd__or2_1
+Xen_neg_idle neg idle vss vss vdd vdd neg_idle sky130_fd_sc_hd__or2_1
 * trk driver
 XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74

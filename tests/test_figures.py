@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kavos.figures import node_margin, sampled_noise, settling_error, snr_db, supply_power
+from kavos.figures import node_margin, sampled_noise, settling_error, settling_tau, snr_db, supply_power
 from kavos.waves import WaveError
 
 
@@ -25,6 +25,38 @@ def test_settling_error_of_exponential():
     assert worst == pytest.approx(0.3 * np.exp(-5), rel=1e-3)
     worst_swapped, _ = settling_error(table, edges[::-1], [95e-9, 55e-9])
     assert worst_swapped == pytest.approx(0.3 * np.exp(-5), rel=1e-3)
+
+
+def settling_table(amplitudes, taus, edges):
+    table = ramp_table()
+    time = table["time"]
+    out = np.zeros_like(time)
+    for edge, amplitude, tau in zip(edges, amplitudes, taus):
+        after = (time >= edge) & (time < edge + 40e-9)
+        out[after] = 0.5 + amplitude * np.exp(-(time[after] - edge) / tau)
+    table["out_p"], table["out_n"] = out, np.zeros_like(out)
+    return table
+
+
+def test_settling_tau_takes_the_slowest_large_step():
+    print("time constants 0.3 and 0.45 ns, in both orders, and a step too small to count")
+    edges, reads = [10e-9, 50e-9, 90e-9], [45e-9, 85e-9, 99e-9]
+    table = settling_table([0.2, -0.4, 1e-4], [0.3e-9, 0.45e-9, 2e-9], edges)
+    assert settling_tau(table, edges, reads) == pytest.approx(0.45e-9, rel=1e-3)
+    table = settling_table([0.4, -0.2, 1e-4], [0.45e-9, 0.3e-9, 2e-9], edges)
+    assert settling_tau(table, edges, reads) == pytest.approx(0.45e-9, rel=1e-3)
+
+
+def test_settling_tau_fails_without_a_decay():
+    print("a residue that stays put until the read, and one with no large step")
+    edges, reads = [10e-9, 50e-9], [45e-9, 85e-9]
+    table = settling_table([0.2, 0.2], [0.3e-9, 0.3e-9], edges)
+    stuck = (table["time"] >= 50e-9) & (table["time"] < 80e-9)
+    table["out_p"][stuck] = 0.7
+    with pytest.raises(WaveError):
+        settling_tau(table, edges, reads)
+    with pytest.raises(WaveError):
+        settling_tau(settling_table([1e-5, 1e-5], [0.3e-9, 0.3e-9], edges), edges, reads)
 
 
 def test_node_margin_picks_the_closest_rail_in_either_order():

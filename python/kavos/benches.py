@@ -4,14 +4,15 @@ import numpy as np
 
 from . import figures
 from .conversions import find_conversions, stack_edges
-from .fit import fit_transfer, half_gains, reconstruct
+from .fit import fit_transfer, fold_transfer, half_gains, reconstruct
 from .spectrum import harmonic_dbc, sfdr_db
 from .waves import WaveError, read_table
 
 GOOD_ERROR = 0.05
 GAIN_RANGE = (1.6, 2.1)
 SHIFT_RANGE = (0.5, 0.9)
-SFDR_DC = 6
+SFDR_DC = 4
+SFDR_FOLD = 2
 SFDR_LEAD_IN = 1
 SFDR_POINTS = 32
 SFDR_SIGNAL_BIN = 15
@@ -65,20 +66,27 @@ def transfer(table, vdd, report):
 
 def sfdr(table, vdd, report):
     conversions = find_conversions(table, vdd)
-    _expect(conversions, SFDR_DC + SFDR_LEAD_IN + SFDR_POINTS)
+    _expect(conversions, SFDR_DC + SFDR_FOLD + SFDR_LEAD_IN + SFDR_POINTS)
     vd, residue, d1 = _arrays(conversions)
 
-    # take G and S from the DC conversions alone
-    fitted = fit_transfer(vd[:SFDR_DC], residue[:SFDR_DC], d1[:SFDR_DC])
-    sine = slice(SFDR_DC + SFDR_LEAD_IN, None)
-    rebuilt = reconstruct(residue[sine], d1[sine], fitted)
-    start = conversions[SFDR_DC + SFDR_LEAD_IN].sample_time - 50e-9
+    # take G from the DC conversions and S from vd = 0 forced both ways
+    dc = slice(0, SFDR_DC)
+    fold = slice(SFDR_DC, SFDR_DC + SFDR_FOLD)
+    measured = fold_transfer(vd[dc], residue[dc], d1[dc], vd[fold], residue[fold], d1[fold])
+    slopes = half_gains(vd[dc], residue[dc], d1[dc])
+    report(f"G {measured.gain:.5f} (halves {slopes['positive']:.5f}, {slopes['negative']:.5f}), "
+           f"S {measured.shift * 1e3:.4f} mV, offset {measured.offset * 1e3:.4f} mV")
+
+    # rebuild the sine record and measure its spectrum and the supply power
+    sine = slice(SFDR_DC + SFDR_FOLD + SFDR_LEAD_IN, None)
+    rebuilt = reconstruct(residue[sine], d1[sine], measured)
+    start = conversions[sine.start].sample_time - 50e-9
     stop = conversions[-1].sample_time
     power = figures.supply_power(table, "v_supply", "i_supply", start, stop)
     references = figures.supply_power(table, "v_vcm", "i_vcm", start, stop) + \
         figures.supply_power(table, "v_vhalf", "i_vhalf", start, stop)
     return {"sfdr_db": sfdr_db(rebuilt, SFDR_SIGNAL_BIN), "hd3_dbc": harmonic_dbc(rebuilt, SFDR_SIGNAL_BIN, 3),
-            "gain_dc": fitted.gain, "shift_v": fitted.shift, "power_mw": power * 1e3, "ref_power_mw": references * 1e3}
+            "gain_dc": measured.gain, "shift_v": measured.shift, "power_mw": power * 1e3, "ref_power_mw": references * 1e3}
 
 
 def settle(table, vdd, report):
@@ -88,7 +96,8 @@ def settle(table, vdd, report):
     worst, errors = figures.settling_error(table, edges, [c.read_time for c in conversions])
     for conversion, error in zip(conversions, errors):
         report(f"vd {conversion.vd:8.4f} V  D1 {conversion.d1:+d}  error {error * 1e3:.3f} mV")
-    return {"error_mv": worst * 1e3}
+    tau = figures.settling_tau(table, edges, [c.read_time for c in conversions])
+    return {"error_mv": worst * 1e3, "tau_ns": tau * 1e9}
 
 
 def swing(table, vdd, report):

@@ -17,6 +17,27 @@ def settling_error(table, edges, read_times, delay=5e-9):
     return float(max(errors)), [float(error) for error in errors]
 
 
+def settling_tau(table, edges, read_times, start=2.5e-9, stop=4e-9, least=1e-3):
+    # time constant from the error at two instants after each stack edge
+    # Only conversions whose error at start exceeds least count, so a small step's
+    # numerical floor gives no figure; the slowest of them is returned.
+    if len(edges) != len(read_times) or not edges:
+        raise WaveError("the time constant needs one stack edge for each read")
+    residue = lambda when: value_at(table, "out_p", when) - value_at(table, "out_n", when)
+    taus = []
+    for edge, read in zip(edges, read_times):
+        final = residue(read)
+        early, late = residue(edge + start) - final, residue(edge + stop) - final
+        if abs(early) < least:
+            continue
+        if early * late <= 0 or abs(late) >= abs(early):
+            raise WaveError(f"the residue after the stack edge at {edge:.4g} s does not decay")
+        taus.append((stop - start) / np.log(early / late))
+    if not taus:
+        raise WaveError(f"no conversion has {least * 1e3:g} mV of error {start * 1e9:g} ns after its stack edge")
+    return float(max(taus))
+
+
 def node_margin(table, nodes, vdd, start):
     # least distance of any node to -0.3 V or VDD + 0.3 V after start
     if not nodes:

@@ -41,6 +41,20 @@ def half_gains(vd, residue, d1):
     return slopes
 
 
+def fold_transfer(vd, residue, d1, fold_vd, fold_residue, fold_d1, zero=1e-3):
+    # G from the slope of each half, S and offset from vd = 0 converted once each way
+    slopes = half_gains(vd, residue, d1)
+    fold_vd, fold_residue, fold_d1 = (np.asarray(values, dtype=float) for values in (fold_vd, fold_residue, fold_d1))
+    if len(fold_residue) != 2 or len(fold_vd) != 2 or sorted(fold_d1.tolist()) != [-1.0, 1.0]:
+        raise FitError("the fold needs vd = 0 converted once with D1 = +1 and once with D1 = -1")
+    if np.any(np.abs(fold_vd) > zero):
+        raise FitError(f"a fold conversion is {np.abs(fold_vd).max() * 1e3:.2f} mV from vd = 0")
+    up = float(fold_residue[fold_d1 < 0][0])
+    down = float(fold_residue[fold_d1 > 0][0])
+    gain = (slopes["positive"] + slopes["negative"]) / 2
+    return Transfer(float(gain), (up - down) / 2, (up + down) / 2)
+
+
 def reconstruct(residue, d1, transfer):
     # undo the fold: (r + D1 S) / G
     return (np.asarray(residue, dtype=float) + np.asarray(d1, dtype=float) * transfer.shift) / transfer.gain

@@ -20,8 +20,16 @@ R1 at its stack, after which every booster is charged.
 
 ## Fix
 
-Not made yet. Two fixes are open: open R1 and R2 for part of reset so that
-their boosters charge, which changes the reset state of the phase drivers, or
-state in the datasheet that the first conversion after reset is discarded and
-give every stage bench one lead-in conversion. The settling and gain rows stay
-on signoff/pending until one of them is built and run.
+The sequencer has an output idle, set without a clock while rst_n is low and
+cleared on the first clock edge after rst_n rises. Every register of the
+sequencer is also cleared without a clock and held through that edge, so
+period 0 begins on the edge after idle falls. The phase drivers keep R1 and
+R2 open while idle is high, and every other switch is open in reset because
+its phase is low, so every booster charges before the first conversion.
+Every stage deck ramps the supply from 0 V with rst_n low and releases reset
+one period earlier than before, so the conversions keep their times. No bench
+discards a conversion.
+
+The function bench at tt (`signoff sim signoff/kavos.toml function --corner tt`,
+schematic) then gave 16 good conversions, the first (vd = 20 mV) rebuilt
+within 0.08 mV, against -14.5 mV before the fix.
