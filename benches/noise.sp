@@ -1,8 +1,10 @@
 kavos noise: held output noise in both shift directions, and the sampling capacitors
-.include spice/kavos_core.spice
-.include spice/bootstrap_switch.spice
-.include spice/vcm_switch.spice
-.include spice/strongarm.spice
+* python/noise_bench.py fills in the capitalised fields between @ signs from the netlist that the run simulates.
+.include "@HEADER@"
+.include "@NETLIST@"
+
+* run .noise on the sparse solver, since ngspice has no .noise with KLU
+.option sparse
 
 * supply and references through 10 ohm
 Vsupply vdd 0 {vdd}
@@ -67,54 +69,14 @@ Xlc2 outpc outnc 0 lc2q lc2qb vdd 0 strongarm
 .subckt pin node value
 Rpin node value 1e12 noisy=0
 .ends pin
-Vpa1 pa1 0 0
-Vpa2 pa2 0 0
-Vpa3 pa3 0 0
-Vpa4 pa4 0 0
-Vpa5 pa5 0 0
-Vpa6 pa6 0 0
-Vpa7 pa7 0 0
-Vpa8 pa8 0 0
-Vpa9 pa9 0 0
-Vpa10 pa10 0 0
-Xpa1 outpa pa1 pin
-Xpa2 outna pa2 pin
-Xpa3 xa.b1p pa3 pin
-Xpa4 xa.b1n pa4 pin
-Xpa5 xa.b2p pa5 pin
-Xpa6 xa.b2n pa6 pin
-Xpa7 xa.xssp.bt pa7 pin
-Xpa8 xa.xssn.bt pa8 pin
-Xpa9 xa.xdnvp.bt pa9 pin
-Xpa10 xa.xupvn.bt pa10 pin
-Vpc1 pc1 0 0
-Vpc2 pc2 0 0
-Vpc3 pc3 0 0
-Vpc4 pc4 0 0
-Vpc5 pc5 0 0
-Vpc6 pc6 0 0
-Vpc7 pc7 0 0
-Vpc8 pc8 0 0
-Vpc9 pc9 0 0
-Vpc10 pc10 0 0
-Xpc1 outpc pc1 pin
-Xpc2 outnc pc2 pin
-Xpc3 xc.b1p pc3 pin
-Xpc4 xc.b1n pc4 pin
-Xpc5 xc.b2p pc5 pin
-Xpc6 xc.b2n pc6 pin
-Xpc7 xc.xssp.bt pc7 pin
-Xpc8 xc.xssn.bt pc8 pin
-Xpc9 xc.xupvp.bt pc9 pin
-Xpc10 xc.xdnvn.bt pc10 pin
+@PINS@
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
-save v(outpa) v(outna) v(outpb) v(outnb) v(outpc) v(outnc)
-+ v(xa.b1p) v(xa.b1n) v(xa.b2p) v(xa.b2n) v(xa.xssp.bt) v(xa.xssn.bt) v(xa.xdnvp.bt) v(xa.xupvn.bt)
-+ v(xc.b1p) v(xc.b1n) v(xc.b2p) v(xc.b2n) v(xc.xssp.bt) v(xc.xssn.bt) v(xc.xupvp.bt) v(xc.xdnvn.bt)
+save v(outpb) v(outnb)
+@SAVE@
 tran 20p 60n 0 0.1n
 
 * hold values at the end of the record
@@ -125,18 +87,7 @@ let held_c = v(outpc)[last] - v(outnc)[last]
 let gain_hold = (held_a - held_b) / 0.4
 
 * pin each floating node where the transient left it
-let k = 1
-foreach node v(outpa) v(outna) v(xa.b1p) v(xa.b1n) v(xa.b2p) v(xa.b2n) v(xa.xssp.bt) v(xa.xssn.bt) v(xa.xdnvp.bt) v(xa.xupvn.bt)
-  let value = {$node}[last]
-  alter vpa$&k dc = $&value
-  let k = k + 1
-end
-let k = 1
-foreach node v(outpc) v(outnc) v(xc.b1p) v(xc.b1n) v(xc.b2p) v(xc.b2n) v(xc.xssp.bt) v(xc.xssn.bt) v(xc.xupvp.bt) v(xc.xdnvn.bt)
-  let value = {$node}[last]
-  alter vpc$&k dc = $&value
-  let k = k + 1
-end
+@HOLD@
 
 * integrate the held output noise over the full band, each direction
 delete all
@@ -152,25 +103,6 @@ echo "hold_up $&hold_up" >> noise.txt
 * read the hold gain and the capacitor units from the first plot
 setplot tran1
 echo "gain_hold $&gain_hold" >> noise.txt
-foreach side p n
-  foreach plate c1 c2
-    let total = 0
-    let unit = 0
-    while unit lt 8
-      set device = "@c.xa.x$plate$side$&unit"
-      let total = total + {$device}.c1[capacitance]
-      let unit = unit + 1
-    end
-    echo "$plate $side $&total" >> noise.txt
-  end
-  let total = 0
-  let unit = 0
-  while unit lt 16
-    set device = "@c.xa.xcx$side$&unit"
-    let total = total + {$device}.c1[capacitance]
-    let unit = unit + 1
-  end
-  echo "cx $side $&total" >> noise.txt
-end
+@CAPACITORS@
 .endc
 .end

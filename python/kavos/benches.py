@@ -143,5 +143,4 @@ def _from_waves(measure, *required):
 WAVE_SIGNALS = ("time", "src_p", "src_n", "out_p", "out_n", "trk", "ready", "sign")
 BENCHES = {"function": _from_waves(function), "transfer": _from_waves(transfer),
            "sfdr": _from_waves(sfdr, "v_supply", "i_supply", "v_vcm", "i_vcm", "v_vhalf", "i_vhalf"),
-           "settle": _from_waves(settle, "clk", "stack"), "swing": _from_waves(swing, *STACK_NODES),
-           "noise": noise}
+           "settle": _from_waves(settle, "clk", "stack"), "swing": _from_waves(swing, *STACK_NODES)}
