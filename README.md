@@ -19,7 +19,7 @@ The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_0
 
 ## Results
 
-All figures are from the schematic (no layout or model exists yet). "Whole run" is the `signoff run signoff/kavos.toml` of 2026-12-22 (ended in SIGNOFF FAIL), in which every sfdr run ran out of its time-out and every noise run stopped at once; the noise figures come from separate `signoff sim` runs without KLU. "function tt" is `signoff sim signoff/kavos.toml function --corner tt`.
+All figures are from the schematic (no layout or model exists yet). "Whole run" is the `signoff run signoff/kavos.toml` of 2026-12-22 (ended in SIGNOFF FAIL), in which every sfdr run ran out of its time-out and every noise run stopped at once; the noise figures come from separate `signoff sim signoff/kavos.toml noise --corner CORNER` runs of the noise command bench. "function tt" is `signoff sim signoff/kavos.toml function --corner tt`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ All figures are from the schematic (no layout or model exists yet). "Whole run" 
 | gain (each half) | 1.80 to 2.00 V/V | 1.889, 1.894 | 1.581, 1.899 | 1.888, 1.889 | whole run, transfer | unmet at ss_cold |
 | shift_v | printed | 0.683 V | 0.605 V | 0.675 V | whole run, transfer | |
 | settling | at most 1 mV | | 81.0 mV | | whole run, settle | unmet |
-| snr (85 C, estimate) | at least 70 dB | 74.39 dB | 74.52 dB | 73.87 dB | noise runs of 2026-12-22 without KLU | met |
+| snr (85 C, estimate) | at least 70 dB | 74.44 dB | 74.57 dB | 73.87 dB | noise command bench, each corner at 85 C | met |
 | offset_sigma (40 samples) | at most 12 mV | 5.06 mV | | | whole run, offset | met |
 | node_range (margin) | at least 0 V | -0.155 V | -0.323 V | 0.094 V | whole run, swing | unmet |
 | sfdr, sfdr_mismatch, power | 62 dB, 62 dB, 0.5 mW | timed out | timed out | timed out | whole run, sfdr | no figure |
@@ -87,9 +87,11 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 | spice/ | one subcircuit a block: bootstrap_switch, vcm_switch, kavos_core, strongarm, nonoverlap and the top kavos |
 | rtl/ | the sequencer in SystemVerilog, synthesized to sky130_fd_sc_hd by `make all` into build/sequencer.spice |
 | benches/ | ngspice decks of the stage benches and of the block benches |
-| python/kavos/ | the measurements: reconstruction, SFDR, the two-line fit of G and S, settling and node margin |
+| python/kavos/ | the measurements (reconstruction, SFDR, the two-line fit of G and S, settling and node margin) and the netlist reader of the noise bench |
 | tests/ | unit tests of the measurements, inputs in tests/cases/, the planted fault in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the block bench results and the notes on design failures |
 
 The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`) are not rows of the specification and run with `make blocks`. The results recorded so far are in `doc/blocks.md`.
+
+The noise bench is a command bench, so that it runs unchanged on the schematic and on the extracted core. `python/noise_bench.py` reads the netlist that signoff simulates, finds the MIM units of C1, C2 and CX by the nets they join, names each floating node as that netlist does (`xssp.bt` in the schematic, `xssp_bt` once flat), and fills in `benches/noise.sp`. It stops before simulating if a unit on a plate net joins a pair that belongs to no capacitor, or if a capacitor or net is missing. `doc/notes/noise_bench_extracted.md` shows how to try it on a flat netlist.
