@@ -1,139 +1,143 @@
-* Non-overlapping phase generator gaps
-
+* Break-before-make gaps at the switch gates
 .include spice/nonoverlap.spice
+.include spice/kavos_core.spice
+.include spice/bootstrap_switch.spice
+.include spice/vcm_switch.spice
+.include spice/strongarm.spice
 
-* supply
-Vdd vdd 0 {vdd}
+* supply ramp
+Vdd vdd 0 PWL(0 0 5n {vdd})
 
 * sequencer outputs, two conversions of 50 ns
 * The first conversion decides pos and the second neg. Edges are 100 ps and every output goes through a gate like the sequencer flops.
-Vtrack track_src 0 pwl(0 {vdd} 18.75n {vdd} 18.85n 0 50n 0 50.1n {vdd} 68.75n {vdd} 68.85n 0 100n 0 100.1n {vdd})
-Vdecide decide_src 0 pwl(0 0 18.75n 0 18.85n {vdd} 25n {vdd} 25.1n 0 68.75n 0 68.85n {vdd} 75n {vdd} 75.1n 0)
-Vpos pos_src 0 pwl(0 0 28.125n 0 28.225n {vdd} 50n {vdd} 50.1n 0)
-Vneg neg_src 0 pwl(0 0 78.125n 0 78.225n {vdd} 100n {vdd} 100.1n 0)
-Vstack stack_src 0 pwl(0 0 31.25n 0 31.35n {vdd} 50n {vdd} 50.1n 0 81.25n 0 81.35n {vdd} 100n {vdd} 100.1n 0)
+Vtrack track_src 0 pwl(0 0 12.5n 0 12.6n {vdd} 31.25n {vdd} 31.35n 0 62.5n 0 62.6n {vdd} 81.25n {vdd} 81.35n 0)
+Vdecide decide_src 0 pwl(0 0 31.25n 0 31.35n {vdd} 37.5n {vdd} 37.6n 0 81.25n 0 81.35n {vdd} 87.5n {vdd} 87.6n 0)
+Vpos pos_src 0 pwl(0 0 40.625n 0 40.725n {vdd} 62.5n {vdd} 62.6n 0)
+Vneg neg_src 0 pwl(0 0 90.625n 0 90.725n {vdd} 112.5n {vdd} 112.6n 0)
+Vstack stack_src 0 pwl(0 0 43.75n 0 43.85n {vdd} 62.5n {vdd} 62.6n 0 93.75n 0 93.85n {vdd} 112.5n {vdd} 112.6n 0)
 Xdrv_track track_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
 Xdrv_decide decide_src 0 0 vdd vdd decide sky130_fd_sc_hd__buf_2
 Xdrv_pos pos_src 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
 Xdrv_neg neg_src 0 0 vdd vdd neg sky130_fd_sc_hd__buf_2
 Xdrv_stack stack_src 0 0 vdd vdd stack sky130_fd_sc_hd__buf_2
 
+* reset until 10 ns, so that every booster charges before the first track
+Vidle idle_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+Xdrv_idle idle_src 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
+
+* references through 10 ohm, input 0.4 V differential through 50 ohm a side
+Vcm vcm_source 0 {vcm}
+Rcm vcm_source vcm 10
+Vhalf vhalf_source 0 {vhalf}
+Rhalf vhalf_source vhalf 10
+Vinp src_p 0 {vcm + 0.1}
+Vinn src_n 0 {vcm - 0.1}
+Rsp src_p inp 50
+Rsn src_n inn 50
+
 * device under test
-Xdut 0 track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
+Xdut idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
 
-* loads
-Ctrk trk 0 350f
-Ctrkb trkb 0 120f
-Cstrobe strobe 0 30f
-Cref1 ref1 0 60f
-Cref1b ref1b 0 60f
-Cser ser 0 60f
-Cserb serb 0 60f
-Cref2 ref2 0 60f
-Cref2b ref2b 0 60f
-Cdpos dpos 0 100f
-Cdposb dposb 0 100f
-Cdneg dneg 0 100f
-Cdnegb dnegb 0 100f
+* loads: the core, the sign comparator on strobe, the next stage on the outputs
+Xcore inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb vdd 0 kavos_core
+Xsign outp outn strobe sign_q sign_qb vdd 0 strongarm
+Xsar outp outn 0 sar_q sar_qb vdd 0 strongarm
 
-.save v(vdd) v(trk) v(trkb) v(strobe) v(ref1) v(ref1b) v(ser) v(serb) v(ref2) v(ref2b) v(dpos) v(dposb) v(dneg) v(dnegb)
+.save v(vdd) v(inp) v(strobe) v(trk) v(dpos) v(dposb) v(dneg) v(dnegb)
++ v(xcore.xs1p.gate) v(xcore.xr1p.gate) v(xcore.xr2p.gate) v(xcore.xssp.gate) v(xcore.xdnvp.gate) v(xcore.xupvp.gate)
 
 .control
-tran 50p 105n
-meas tran vdd_level avg v(vdd) from=0 to=1n
-let half = vdd_level/2
-let low = 0.1*vdd_level
-let high = 0.9*vdd_level
+tran 20p 120n
+meas tran vdd_level avg v(vdd) from=10n to=11n
 
-* break-before-make gaps
-meas tran t_trk_fall when v(trk)=$&half fall=1 from=18n
-meas tran t_strobe_rise when v(strobe)=$&half rise=1 from=18n
-meas tran t_strobe_fall when v(strobe)=$&half fall=1 from=24n
-meas tran t_trk_rise when v(trk)=$&half rise=1 from=49n
-meas tran t_ref1_fall when v(ref1)=$&half fall=1 from=31n
-meas tran t_ser_rise when v(ser)=$&half rise=1 from=31n
-meas tran t_ser_fall when v(ser)=$&half fall=1 from=49n
-meas tran t_ref1_rise when v(ref1)=$&half rise=1 from=49n
-meas tran t_ref2_fall_p when v(ref2)=$&half fall=1 from=28n
-meas tran t_dpos_rise when v(dpos)=$&half rise=1 from=28n
-meas tran t_dpos_fall when v(dpos)=$&half fall=1 from=49n
-meas tran t_ref2_rise_p when v(ref2)=$&half rise=1 from=49n
-meas tran t_ref2_fall_n when v(ref2)=$&half fall=1 from=78n
-meas tran t_dneg_rise when v(dneg)=$&half rise=1 from=78n
-meas tran t_dneg_fall when v(dneg)=$&half fall=1 from=99n
-meas tran t_ref2_rise_n when v(ref2)=$&half rise=1 from=99n
-let gap_trk_strobe_ps = (t_strobe_rise - t_trk_fall)*1e12
-let gap_ref1_ser_ps = (t_ser_rise - t_ref1_fall)*1e12
-let gap_ser_ref1_ps = (t_ref1_rise - t_ser_fall)*1e12
-let gap_ref2_dpos_ps = (t_dpos_rise - t_ref2_fall_p)*1e12
-let gap_dpos_ref2_ps = (t_ref2_rise_p - t_dpos_fall)*1e12
-let gap_ref2_dneg_ps = (t_dneg_rise - t_ref2_fall_n)*1e12
-let gap_dneg_ref2_ps = (t_ref2_rise_n - t_dneg_fall)*1e12
+* conduction levels
+* A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP),
+* so each gap is the time no path can conduct even weakly. Levels are nominal: input 1.0 V, VCM 0.9 V,
+* VFS/2 0.4 V, VCM - VFS/2 0.5 V and VCM + VFS/2 1.3 V.
+let on_s1 = 1.0 + 0.3
+let on_vcm = 0.9 + 0.3
+let on_p1 = 0.4 + 0.3
+let on_p0 = 0.0 + 0.3
+let on_dn = 0.5 + 0.3
+let on_up = 1.3 - 0.3
+let on_ss = 0.9 + 0.3
+let on_strobe = 0.3
+
+* track against the strobe
+meas tran t_s1_off when v(xcore.xs1p.gate)=$&on_s1 fall=1 from=30n
+meas tran t_strobe_on when v(strobe)=$&on_strobe rise=1 from=30n
+let gap_trk_strobe_ps = (t_strobe_on - t_s1_off)*1e12
+
+* track, then R2, against the down shift of pos
+meas tran t_p0_off when v(trk)=$&on_p0 fall=1 from=30n
+meas tran t_r2_off_pos when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=38n
+meas tran t_dnv_on when v(xcore.xdnvp.gate)=$&on_vcm rise=1 from=38n
+meas tran t_dn_on when v(dpos)=$&on_dn rise=1 from=38n
+let t_down_on = min(t_dnv_on, t_dn_on)
+let gap_trk_pos_ps = (t_down_on - t_p0_off)*1e12
+let gap_ref2_pos_ps = (t_down_on - t_r2_off_pos)*1e12
+
+* R1 against SS, at stack and at the end of hold
+meas tran t_r1_off_pos when v(xcore.xr1p.gate)=$&on_vcm fall=1 from=43n
+meas tran t_ss_on_pos when v(xcore.xssp.gate)=$&on_ss rise=1 from=43n
+meas tran t_ss_off_pos when v(xcore.xssp.gate)=$&on_ss fall=1 from=62n
+meas tran t_r1_on_pos when v(xcore.xr1p.gate)=$&on_vcm rise=1 from=62n
+let gap_ref1_ser_ps = (t_ss_on_pos - t_r1_off_pos)*1e12
+let gap_ser_ref1_ps = (t_r1_on_pos - t_ss_off_pos)*1e12
+
+* the down shift against R2 at the end of hold
+meas tran t_dnv_off when v(xcore.xdnvp.gate)=$&on_vcm fall=1 from=62n
+meas tran t_dn_off when v(dpos)=$&on_dn fall=1 from=62n
+meas tran t_r2_on_pos when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=62n
+let t_down_off = max(t_dnv_off, t_dn_off)
+let gap_pos_ref2_ps = (t_r2_on_pos - t_down_off)*1e12
+
+* R2 against the up shift of neg, and back
+meas tran t_r2_off_neg when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=88n
+meas tran t_upv_on when v(xcore.xupvp.gate)=$&on_vcm rise=1 from=88n
+meas tran t_up_on when v(dnegb)=$&on_up fall=1 from=88n
+let t_upward_on = min(t_upv_on, t_up_on)
+let gap_ref2_neg_ps = (t_upward_on - t_r2_off_neg)*1e12
+meas tran t_p0_off_neg when v(trk)=$&on_p0 fall=1 from=80n
+let gap_trk_neg_ps = (t_upward_on - t_p0_off_neg)*1e12
+meas tran t_upv_off when v(xcore.xupvp.gate)=$&on_vcm fall=1 from=112n
+meas tran t_up_off when v(dnegb)=$&on_up rise=1 from=112n
+meas tran t_r2_on_neg when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=112n
+let t_upward_off = max(t_upv_off, t_up_off)
+let gap_neg_ref2_ps = (t_r2_on_neg - t_upward_off)*1e12
+
 echo "gap_trk_strobe_ps = $&gap_trk_strobe_ps"
+echo "gap_trk_pos_ps = $&gap_trk_pos_ps"
+echo "gap_trk_neg_ps = $&gap_trk_neg_ps"
+echo "gap_ref2_pos_ps = $&gap_ref2_pos_ps"
+echo "gap_pos_ref2_ps = $&gap_pos_ref2_ps"
+echo "gap_ref2_neg_ps = $&gap_ref2_neg_ps"
+echo "gap_neg_ref2_ps = $&gap_neg_ref2_ps"
 echo "gap_ref1_ser_ps = $&gap_ref1_ser_ps"
 echo "gap_ser_ref1_ps = $&gap_ser_ref1_ps"
-echo "gap_ref2_dpos_ps = $&gap_ref2_dpos_ps"
-echo "gap_dpos_ref2_ps = $&gap_dpos_ref2_ps"
-echo "gap_ref2_dneg_ps = $&gap_ref2_dneg_ps"
-echo "gap_dneg_ref2_ps = $&gap_dneg_ref2_ps"
 
-* The sequencer raises track 25 ns after decide falls, so this gap is left out of the minimum and maximum.
-let gap_strobe_trk_ps = (t_trk_rise - t_strobe_fall)*1e12
-echo "gap_strobe_trk_ps = $&gap_strobe_trk_ps"
-
-* minimum and maximum
+* minimum and maximum of the gaps that the break-before-make logic sets
+* Track falls a period and a half before the shift by the sequencer's own timing, so the two track gaps are printed but left out.
 let gaps = vector(7)
 let gaps[0] = gap_trk_strobe_ps
-let gaps[1] = gap_ref1_ser_ps
-let gaps[2] = gap_ser_ref1_ps
-let gaps[3] = gap_ref2_dpos_ps
-let gaps[4] = gap_dpos_ref2_ps
-let gaps[5] = gap_ref2_dneg_ps
-let gaps[6] = gap_dneg_ref2_ps
+let gaps[1] = gap_ref2_pos_ps
+let gaps[2] = gap_pos_ref2_ps
+let gaps[3] = gap_ref2_neg_ps
+let gaps[4] = gap_neg_ref2_ps
+let gaps[5] = gap_ref1_ser_ps
+let gaps[6] = gap_ser_ref1_ps
 let gap_min_ps = minimum(gaps)
 let gap_max_ps = maximum(gaps)
 echo "gap_min_ps = $&gap_min_ps"
 echo "gap_max_ps = $&gap_max_ps"
 
-* complement skew at the first edge of each pair
-meas tran t_trkb_rise when v(trkb)=$&half rise=1 from=18n
-meas tran t_serb_fall when v(serb)=$&half fall=1 from=31n
-meas tran t_ref1b_rise when v(ref1b)=$&half rise=1 from=31n
-meas tran t_ref2b_rise when v(ref2b)=$&half rise=1 from=28n
-meas tran t_dposb_fall when v(dposb)=$&half fall=1 from=28n
-meas tran t_dnegb_fall when v(dnegb)=$&half fall=1 from=78n
-let skews = vector(5)
-let skews[0] = abs(t_trkb_rise - t_trk_fall)*1e12
-let skews[1] = abs(t_serb_fall - t_ser_rise)*1e12
-let skews[2] = abs(t_ref1b_rise - t_ref1_fall)*1e12
-let skews[3] = abs(t_ref2b_rise - t_ref2_fall_p)*1e12
-let skews[4] = abs(t_dposb_fall - t_dpos_rise)*1e12
-let skews[5] = abs(t_dnegb_fall - t_dneg_rise)*1e12
-let skew_max_ps = maximum(skews)
-echo "skew_max_ps = $&skew_max_ps"
-
-* slowest 10 to 90 percent edge
-let edge_max_ps = 0
-foreach node trk trkb strobe ref1 ref1b ser serb ref2 ref2b dpos dposb dneg dnegb
-  meas tran t_rise_start when v($node)=$&low rise=1 from=1n
-  meas tran t_rise_end when v($node)=$&high rise=1 from=1n
-  meas tran t_fall_start when v($node)=$&high fall=1 from=1n
-  meas tran t_fall_end when v($node)=$&low fall=1 from=1n
-  let edge_rise = (t_rise_end - t_rise_start)*1e12
-  let edge_fall = (t_fall_end - t_fall_start)*1e12
-  echo "edge_$node = $&edge_rise $&edge_fall"
-  if edge_rise > edge_max_ps
-    let edge_max_ps = edge_rise
-  end
-  if edge_fall > edge_max_ps
-    let edge_max_ps = edge_fall
-  end
-end
-echo "edge_max_ps = $&edge_max_ps"
+* SS conducting after the stack input crosses its midpoint
+let ss_on_ns = (t_ss_on_pos - 43.8n)*1e9
+echo "ss_on_ns = $&ss_on_ns"
 
 * dpos and dneg never high together
 let both = (v(dpos) + v(dneg) - abs(v(dpos) - v(dneg)))/2
-meas tran both_high max both from=1n
+meas tran both_high max both from=10n
 let both_high_mv = both_high*1000
 echo "both_high_mv = $&both_high_mv"
 .endc

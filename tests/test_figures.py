@@ -51,7 +51,7 @@ def test_settling_tau_fails_without_a_decay():
     print("a residue that stays put until the read, and one with no large step")
     edges, reads = [10e-9, 50e-9], [45e-9, 85e-9]
     table = settling_table([0.2, 0.2], [0.3e-9, 0.3e-9], edges)
-    stuck = (table["time"] >= 50e-9) & (table["time"] < 80e-9)
+    stuck = (table["time"] >= 50e-9) & (table["time"] < 85e-9)
     table["out_p"][stuck] = 0.7
     with pytest.raises(WaveError):
         settling_tau(table, edges, reads)

@@ -17,24 +17,32 @@ def settling_error(table, edges, read_times, delay=5e-9):
     return float(max(errors)), [float(error) for error in errors]
 
 
-def settling_tau(table, edges, read_times, start=2.5e-9, stop=4e-9, least=1e-3):
-    # time constant from the error at two instants after each stack edge
-    # Only conversions whose error at start exceeds least count, so a small step's
-    # numerical floor gives no figure; the slowest of them is returned.
+def settling_tau(table, edges, read_times, high=10e-3, low=1e-3):
+    # time constant of the last decay of the error from high to low after each stack edge
+    # Only conversions whose error exceeds high count, and the slowest of them is returned.
     if len(edges) != len(read_times) or not edges:
         raise WaveError("the time constant needs one stack edge for each read")
-    residue = lambda when: value_at(table, "out_p", when) - value_at(table, "out_n", when)
+    time = table["time"]
     taus = []
     for edge, read in zip(edges, read_times):
-        final = residue(read)
-        early, late = residue(edge + start) - final, residue(edge + stop) - final
-        if abs(early) < least:
+        inside = (time > edge) & (time < read)
+        if np.count_nonzero(inside) < 2:
+            raise WaveError(f"no samples between the stack edge at {edge:.4g} s and its read")
+        when = time[inside]
+        error = np.abs(table["out_p"][inside] - table["out_n"][inside]
+                       - value_at(table, "out_p", read) + value_at(table, "out_n", read))
+        if error.max() <= high:
             continue
-        if early * late <= 0 or abs(late) >= abs(early):
-            raise WaveError(f"the residue after the stack edge at {edge:.4g} s does not decay")
-        taus.append((stop - start) / np.log(early / late))
+        crossings = []
+        for level in (high, low):
+            last = np.nonzero(error > level)[0][-1]
+            if last + 1 >= len(error):
+                raise WaveError(f"the error after the stack edge at {edge:.4g} s never falls below {level * 1e3:g} mV")
+            share = (error[last] - level) / (error[last] - error[last + 1])
+            crossings.append(when[last] + share * (when[last + 1] - when[last]))
+        taus.append((crossings[1] - crossings[0]) / np.log(high / low))
     if not taus:
-        raise WaveError(f"no conversion has {least * 1e3:g} mV of error {start * 1e9:g} ns after its stack edge")
+        raise WaveError(f"no conversion has {high * 1e3:g} mV of error after its stack edge")
     return float(max(taus))
 
 
