@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function test signoff blocks cpu clean
+.PHONY: all deps function test signoff blocks crossings cpu clean
 
 all: build/sequencer.spice
 
@@ -38,6 +38,11 @@ blocks: all
 	    $(SIM) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.txt || exit 1; \
 	  done; \
 	done
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: all
+	mkdir -p build
+	signoff run crossings/kavos.toml | tee build/crossings.txt
 
 # run time of each stage bench at the slow corner, read from the last whole sign-off run
 cpu:
