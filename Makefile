@@ -1,18 +1,32 @@
 # kavos build and checks
 
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function test signoff blocks cpu clean
+.PHONY: all deps function test signoff blocks cpu clean layout layout-png
 
-all: build/sequencer.spice
+all: build/sequencer.spice build/kavos_core.gds
 
 # synthesized sequencer as standard-cell SPICE
 build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/netlist_spice.py
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth_sequencer.log -c scripts/synth_sequencer.tcl
 	$(PYTHON) scripts/netlist_spice.py build/sequencer.json $@
+
+# drawn core, and its picture in doc/ (committed)
+layout: build/kavos_core.gds
+
+build/kavos_core.gds: layout/kavos_core.py
+	mkdir -p build
+	$(LAYOUT_PYTHON) layout/kavos_core.py $@
+
+layout-png: doc/kavos_core.png
+
+doc/kavos_core.png: build/kavos_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -107,17 +107,4 @@ XCXN15 xpn xnn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCOP outp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 XCON outn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 
-* estimated wire and bottom-plate loads until the core is drawn
-Cwtp outp vss 20f
-Cwb1p b1p vss 50f
-Cwt2p t2p vss 20f
-Cwb2p b2p vss 50f
-Cwxpp xpp vss 20f
-Cwxnp xnp vss 80f
-Cwtn outn vss 20f
-Cwb1n b1n vss 50f
-Cwt2n t2n vss 20f
-Cwb2n b2n vss 50f
-Cwxpn xpn vss 20f
-Cwxnn xnn vss 80f
 .ends kavos_core
