@@ -316,10 +316,15 @@ def spans_of(terms):
     return spans
 
 
+QUIET = ("outp", "outn", "b1p", "b1n")  # the held nodes that set the gain: tracks of their own, empty tracks beside
+
+
 def assign(spans):
-    """Left-edge: {net: track index}."""
+    """Left-edge: {net: track index}; the nets in QUIET get the top tracks, each between two empty ones."""
     tracks, where = [], {}
     for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
+        if net in QUIET:
+            continue
         for k, end in enumerate(tracks):
             if end + 1.5 < lo:
                 tracks[k], where[net] = hi, k
@@ -327,6 +332,8 @@ def assign(spans):
         else:
             where[net] = len(tracks)
             tracks.append(hi)
+    for k, net in enumerate(net for net in QUIET if net in spans):
+        where[net] = len(tracks) + 1 + 2 * k
     return where
 
 
@@ -363,7 +370,6 @@ PORTS = "inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb d
 def draw_core():
     row = Row(2.0)
     caps_p, caps_n = [], []
-    # p side, outer to inner
     for side, caps in (("p", caps_p), ("n", caps_n)):
         s = side
         inp = "inp" if s == "p" else "inn"
@@ -380,13 +386,13 @@ def draw_core():
             ("DNV", lambda i: vcm_switch(row, i, "vcm", xp, dn, dnb, "vdd", "vss")),
             ("UPV", lambda i: vcm_switch(row, i, "vcm", xn, up, upb, "vdd", "vss")),
         ]
-        if s == "n":
+        # S1, S2 and SS nearest the array's middle, where C1 and C2 leave it: p side mirrored
+        if s == "p":
             parts.reverse()
-        if s == "n":
             big(row, s, xp, xn, b2, dn, upb)
         for name, make in parts:
             caps.append((name, make(f"x{name.lower()}{s}")))
-        if s == "p":
+        if s == "n":
             big(row, s, xp, xn, b2, dn, upb)
     row.end_nrun()
     row_end = row.x
@@ -441,7 +447,7 @@ def main(path):
     row_terms = list(terminals)
     DRAW = False
     caps(0.0, col_p, array, col_n)
-    ntracks = len(set(assign(spans_of(terminals)).values()))
+    ntracks = max(assign(spans_of(terminals)).values()) + 2
     DRAW = True
     terminals = list(row_terms)
     caps(dev_top + ntracks * TRACK_PITCH + 3.0, col_p, array, col_n)
