@@ -361,7 +361,7 @@ def caps(y, col_p, array, col_n):
     x = cap_block(x, y, [[("outp", "vss")]], unit=6.2) + 1.0  # XCOP, output trim
     x = cap_block(x, y, array, ring="vss") + 1.0
     x = cap_block(x, y, [[("outn", "vss")]], unit=6.2) + 1.0  # XCON
-    cap_block(x, y, col_n[::-1])
+    cap_block(x, y, col_n)
 
 
 PORTS = "inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb vdd vss".split()
@@ -369,7 +369,7 @@ PORTS = "inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb d
 
 def draw_core():
     row = Row(2.0)
-    caps_p, caps_n = [], []
+    caps_p, caps_n = {}, {}
     for side, caps in (("p", caps_p), ("n", caps_n)):
         s = side
         inp = "inp" if s == "p" else "inn"
@@ -377,23 +377,23 @@ def draw_core():
         t2, b1, b2, xp, xn = f"t2{s}", f"b1{s}", f"b2{s}", f"xp{s}", f"xn{s}"
         # shift switches follow the sign: p side DN on dpos, UP on dneg; n side the other way
         dn, dnb, up, upb = ("dpos", "dposb", "dneg", "dnegb") if s == "p" else ("dneg", "dnegb", "dpos", "dposb")
-        parts = [
-            ("S1", lambda i: bootstrap(row, i, inp, out, "trk", "trkb", "vdd", "vss")),
-            ("S2", lambda i: bootstrap(row, i, inp, t2, "trk", "trkb", "vdd", "vss")),
-            ("SS", lambda i: bootstrap(row, i, t2, b1, "ser", "serb", "vdd", "vss")),
-            ("R1", lambda i: vcm_switch(row, i, "vcm", b1, "ref1", "ref1b", "vdd", "vss")),
-            ("R2", lambda i: vcm_switch(row, i, "vcm", b2, "ref2", "ref2b", "vdd", "vss")),
-            ("DNV", lambda i: vcm_switch(row, i, "vcm", xp, dn, dnb, "vdd", "vss")),
-            ("UPV", lambda i: vcm_switch(row, i, "vcm", xn, up, upb, "vdd", "vss")),
-        ]
-        # S1, S2 and SS nearest the array's middle, where C1 and C2 leave it: p side mirrored
-        if s == "p":
-            parts.reverse()
-            big(row, s, xp, xn, b2, dn, upb)
-        for name, make in parts:
-            caps.append((name, make(f"x{name.lower()}{s}")))
-        if s == "n":
-            big(row, s, xp, xn, b2, dn, upb)
+        parts = {
+            "S1": lambda i: bootstrap(row, i, inp, out, "trk", "trkb", "vdd", "vss"),
+            "S2": lambda i: bootstrap(row, i, inp, t2, "trk", "trkb", "vdd", "vss"),
+            "SS": lambda i: bootstrap(row, i, t2, b1, "ser", "serb", "vdd", "vss"),
+            "R1": lambda i: vcm_switch(row, i, "vcm", b1, "ref1", "ref1b", "vdd", "vss"),
+            "R2": lambda i: vcm_switch(row, i, "vcm", b2, "ref2", "ref2b", "vdd", "vss"),
+            "DNV": lambda i: vcm_switch(row, i, "vcm", xp, dn, dnb, "vdd", "vss"),
+            "UPV": lambda i: vcm_switch(row, i, "vcm", xn, up, upb, "vdd", "vss"),
+            "big": lambda i: big(row, s, xp, xn, b2, dn, upb),
+        }
+        # Outer end to the middle: SS under its boost capacitors (its boosted nodes load the stacked node),
+        # S1 and S2 nearest the array's middle, where C1 leaves it. The n side mirrors the p side.
+        order = ["SS", "big", "UPV", "DNV", "R2", "R1", "S2", "S1"]
+        for name in order if s == "p" else order[::-1]:
+            nodes = parts[name](f"x{name.lower()}{s}")
+            if nodes:
+                caps[name] = nodes
     row.end_nrun()
     row_end = row.x
     return caps_p, caps_n, row_end
@@ -406,12 +406,11 @@ def big(row, s, xp, xn, b2, dn, upb):
     row.pwell_group("vdd", [(40, 8, xp, upb, b2)])  # XUP
 
 
-def boost_columns(caps):
-    """The boost capacitors of one side: two columns of up to five units."""
-    units = []
-    for name, (bt, bb) in caps:
-        units += [(bt, bb)] * (2 if name in ("S1", "S2", "SS") else 1)
-    return [units[:5], units[5:]]
+def boost_columns(caps, side):
+    """The boost capacitors of one side in two columns: SS's lowest in the outer one, over SS."""
+    outer = [caps[name] for name in ("SS", "SS", "UPV", "DNV", "R2")]
+    inner = [caps[name] for name in ("R1", "S2", "S2", "S1", "S1")]
+    return [outer, inner] if side == "p" else [inner, outer]
 
 
 def main(path):
@@ -431,7 +430,7 @@ def main(path):
     riser(row_end - 0.5, (ty1 + ty2) / 2, "vss")
     # transistors end below this height
     dev_top = ROW_Y + 28 + 1.0
-    col_p, col_n = boost_columns(caps_p), boost_columns(caps_n)
+    col_p, col_n = boost_columns(caps_p, "p"), boost_columns(caps_n, "n")
     nets = {
         "CXp": ("xpp", "xnp"), "CXn": ("xpn", "xnn"), "C1p": ("outp", "b1p"), "C1n": ("outn", "b1n"),
         "C2p": ("t2p", "b2p"), "C2n": ("t2n", "b2n"),

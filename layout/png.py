@@ -13,4 +13,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 900)  # noqa: F821
+view.save_image(png, 900, 680)  # noqa: F821
