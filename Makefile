@@ -44,12 +44,12 @@ test: deps all
 signoff: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
-# block benches at their corners, results under build/blocks
+# block benches at their corners on the schematic, results under build/blocks
 blocks: all
 	mkdir -p build/blocks
 	for corner in tt ss_cold ff_hot; do \
 	  for bench in vcm_ron bootstrap gaps race; do \
-	    $(SIM) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.txt || exit 1; \
+	    $(SIM) $$bench --corner $$corner --schematic | tee build/blocks/$$bench.$$corner.txt || exit 1; \
 	  done; \
 	done
 

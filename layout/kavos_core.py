@@ -25,6 +25,7 @@ M3_LABEL, M3_PIN = (70, 5), (70, 16)
 
 GRID = 0.005
 UNIT = 15.65  # MIM unit, 0.5 pF
+TRIM = 3.6  # output trim, with the extracted outp wiring and both comparators about 150 fF a side
 PLATE = 0.2  # met3 bottom plate beyond capm
 PLATE_GAP = 1.2  # between bottom plates (capm.2b)
 MARGIN = 0.8  # more bottom plate on the right, for its via2s
@@ -233,6 +234,7 @@ def cap_block(x0, y0, columns, ring=None, unit=UNIT):
         lowest = runs[0] if runs and (runs[0][0] == 0 or (ring and runs[0][0] == 1)) else None
         uppers = [run for run in runs if run is not lowest]
         cx = x + PLATE + unit / 2
+        strap = cx - min(2.0, unit / 2 - 0.75)  # top-plate strap, kept inside a small unit
         gap = PLATE_GAP + 2 * LANE * len(uppers) + (0.6 if uppers else 0)
         lane0 = x + W + 0.6 + LANE / 2  # first lane in the gap
         for run in runs:
@@ -243,20 +245,20 @@ def cap_block(x0, y0, columns, ring=None, unit=UNIT):
             for r in range(r1, r2 + 1):
                 cy = base + r * pitch + PLATE
                 rect(CAPM, x + PLATE, cy, x + PLATE + unit, cy + unit)
-                cuts(VIA3, 0.2, 0.2, cx - 2.35, cy + 0.4, cx - 1.65, cy + unit - 0.4)  # top plate up to the strap
-            rect(M4, cx - 2.5, y1 + 0.25, cx - 1.5, y2 - 0.25)
+                cuts(VIA3, 0.2, 0.2, strap - 0.35, cy + 0.4, strap + 0.35, cy + unit - 0.4)  # top plate up to the strap
+            rect(M4, strap - 0.5, y1 + 0.25, strap + 0.5, y2 - 0.25)
             vx = x + PLATE + unit + 0.5  # via2s in the plate's margin, clear of the capm (capm.8)
             cuts(VIA2, 0.2, 0.2, vx - 0.1, y1 + 0.4, vx + 0.1, y1 + 2.4)  # bottom plate down to met2
             rect(M2, vx - 0.25, y1 + 0.25, vx + 0.25, y1 + 2.55)
             if run is lowest:
-                rect(M4, cx - 2.5, bottom, cx - 1.5, y1 + 0.5)
+                rect(M4, strap - 0.5, bottom, strap + 0.5, y1 + 0.5)
                 rect(M2, vx - 0.25, bottom, vx + 0.25, y1 + 1.0)
-                exits = [(cx - 2.0, tnet, "m4"), (vx, bnet, "m2")]
+                exits = [(strap, tnet, "m4"), (vx, bnet, "m2")]
             else:
                 j = uppers.index(run)
                 lt, lb = lane0 + 2 * j * LANE, lane0 + (2 * j + 1) * LANE
                 jy = y1 + 0.6
-                rect(M4, cx - 2.5, jy, lt + 0.25, jy + 0.6)
+                rect(M4, strap - 0.5, jy, lt + 0.25, jy + 0.6)
                 rect(M4, lt - 0.25, bottom, lt + 0.25, jy + 0.6)
                 rect(M2, vx - 0.25, y1 + 0.25, lb + 0.25, y1 + 0.85)
                 rect(M2, lb - 0.25, bottom, lb + 0.25, y1 + 0.85)
@@ -358,9 +360,9 @@ def route(y_bottom):
 
 def caps(y, col_p, array, col_n):
     x = cap_block(2.0, y, col_p) + 1.0
-    x = cap_block(x, y, [[("outp", "vss")]], unit=6.2) + 1.0  # XCOP, output trim
+    x = cap_block(x, y, [[("outp", "vss")]], unit=TRIM) + 1.0  # XCOP, output trim
     x = cap_block(x, y, array, ring="vss") + 1.0
-    x = cap_block(x, y, [[("outn", "vss")]], unit=6.2) + 1.0  # XCON
+    x = cap_block(x, y, [[("outn", "vss")]], unit=TRIM) + 1.0  # XCON
     cap_block(x, y, col_n)
 
 

@@ -103,8 +103,8 @@ XCXN13 xpn xnn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCXN14 xpn xnn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 XCXN15 xpn xnn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* output trim, 150 fF a side with both comparator inputs and wiring
-XCOP outp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-XCON outn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+* output trim, 150 fF a side with both comparator inputs and the drawn wiring (about 85 fF extracted)
+XCOP outp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCON outn vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 .ends kavos_core
