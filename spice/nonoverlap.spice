@@ -5,7 +5,9 @@
 * Each and/or pair gives a true and a complement enable with matched delay, so every output has two inverter stages after it.
 Xen_trk strobe track vss vss vdd vdd trk_en sky130_fd_sc_hd__and2b_2
 Xen_trkb strobe track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or2b_1
-Xen_strobe trk decide vss vss vdd vdd strobe_en sky130_fd_sc_hd__and2b_1
+Xen_strobe trk decide vss vss vdd vdd strobe_early sky130_fd_sc_hd__and2b_1
+* The booster holds the sampler's gate up after trk falls, so delay the strobe by a buffer: 112 ps of gap at ff_hot without it.
+Xdly_strobe strobe_early vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
 Xen_ser ref1 stack vss vss vdd vdd ser_en sky130_fd_sc_hd__and2b_1
 Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__or2b_1
 Xen_ref1 stack serb idleb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and3b_1
