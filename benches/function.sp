@@ -21,23 +21,24 @@ Vcal cal_source 0 0
 Vcalsign cal_sign_source 0 0
 
 * half the differential input, 20 mV to full scale, alternating in sign
+* Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
 Vdc dc_half 0 PWL(0 0
-+ {t0+0*tc} 0       {t0+0*tc+1n} 0.010
-+ {t0+1*tc} 0.010   {t0+1*tc+1n} -0.025
-+ {t0+2*tc} -0.025  {t0+2*tc+1n} 0.050
-+ {t0+3*tc} 0.050   {t0+3*tc+1n} -0.080
-+ {t0+4*tc} -0.080  {t0+4*tc+1n} 0.110
-+ {t0+5*tc} 0.110   {t0+5*tc+1n} -0.140
-+ {t0+6*tc} -0.140  {t0+6*tc+1n} 0.170
-+ {t0+7*tc} 0.170   {t0+7*tc+1n} -0.200
-+ {t0+8*tc} -0.200  {t0+8*tc+1n} 0.230
-+ {t0+9*tc} 0.230   {t0+9*tc+1n} -0.260
-+ {t0+10*tc} -0.260 {t0+10*tc+1n} 0.290
-+ {t0+11*tc} 0.290  {t0+11*tc+1n} -0.320
-+ {t0+12*tc} -0.320 {t0+12*tc+1n} 0.350
-+ {t0+13*tc} 0.350  {t0+13*tc+1n} -0.375
-+ {t0+14*tc} -0.375 {t0+14*tc+1n} 0.390
-+ {t0+15*tc} 0.390  {t0+15*tc+1n} -0.400)
++ {t0+0*tc+1n} 0       {t0+0*tc+2n} 0.010
++ {t0+1*tc+1n} 0.010   {t0+1*tc+2n} -0.025
++ {t0+2*tc+1n} -0.025  {t0+2*tc+2n} 0.050
++ {t0+3*tc+1n} 0.050   {t0+3*tc+2n} -0.080
++ {t0+4*tc+1n} -0.080  {t0+4*tc+2n} 0.110
++ {t0+5*tc+1n} 0.110   {t0+5*tc+2n} -0.140
++ {t0+6*tc+1n} -0.140  {t0+6*tc+2n} 0.170
++ {t0+7*tc+1n} 0.170   {t0+7*tc+2n} -0.200
++ {t0+8*tc+1n} -0.200  {t0+8*tc+2n} 0.230
++ {t0+9*tc+1n} 0.230   {t0+9*tc+2n} -0.260
++ {t0+10*tc+1n} -0.260 {t0+10*tc+2n} 0.290
++ {t0+11*tc+1n} 0.290  {t0+11*tc+2n} -0.320
++ {t0+12*tc+1n} -0.320 {t0+12*tc+2n} 0.350
++ {t0+13*tc+1n} 0.350  {t0+13*tc+2n} -0.375
++ {t0+14*tc+1n} -0.375 {t0+14*tc+2n} 0.390
++ {t0+15*tc+1n} 0.390  {t0+15*tc+2n} -0.400)
 Bsp src_p 0 V = {vcm} + v(dc_half)
 Bsn src_n 0 V = {vcm} - v(dc_half)
 

@@ -24,12 +24,13 @@ Vcal cal_source 0 PWL(0 0 {t0+4*tc+0.5n} 0 {t0+4*tc+0.6n} {vdd} {t0+6*tc+0.5n} {
 Vcalsign cal_sign_source 0 PWL(0 0 {t0+4*tc+0.5n} 0 {t0+4*tc+0.6n} {vdd} {t0+5*tc+0.5n} {vdd} {t0+5*tc+0.6n} 0)
 
 * half the differential input: DC conversions for G, vd = 0 twice for S, then the sine
+* Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
 Vdc dc_half 0 PWL(0 0
-+ {t0+0*tc} 0       {t0+0*tc+1n} 0.150
-+ {t0+1*tc} 0.150   {t0+1*tc+1n} -0.150
-+ {t0+2*tc} -0.150  {t0+2*tc+1n} 0.300
-+ {t0+3*tc} 0.300   {t0+3*tc+1n} -0.300
-+ {t0+4*tc} -0.300  {t0+4*tc+1n} 0)
++ {t0+0*tc+1n} 0       {t0+0*tc+2n} 0.150
++ {t0+1*tc+1n} 0.150   {t0+1*tc+2n} -0.150
++ {t0+2*tc+1n} -0.150  {t0+2*tc+2n} 0.300
++ {t0+3*tc+1n} 0.300   {t0+3*tc+2n} -0.300
++ {t0+4*tc+1n} -0.300  {t0+4*tc+2n} 0)
 Vsine dc_half sine_half SIN(0 0.4 {fin} {t0+6*tc})
 Bsp src_p 0 V = {vcm} + v(sine_half)
 Bsn src_n 0 V = {vcm} - v(sine_half)

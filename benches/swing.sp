@@ -23,11 +23,12 @@ Vcal cal_source 0 PWL(0 0 {t0+2*tc+0.5n} 0 {t0+2*tc+0.6n} {vdd})
 Vcalsign cal_sign_source 0 PWL(0 0 {t0+3*tc+0.5n} 0 {t0+3*tc+0.6n} {vdd})
 
 * half the differential input
+* Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
 Vdc dc_half 0 PWL(0 0
-+ {t0+0*tc} 0       {t0+0*tc+1n} 0.4
-+ {t0+1*tc} 0.4     {t0+1*tc+1n} -0.4
-+ {t0+2*tc} -0.4    {t0+2*tc+1n} 0.025
-+ {t0+3*tc} 0.025   {t0+3*tc+1n} -0.025)
++ {t0+0*tc+1n} 0       {t0+0*tc+2n} 0.4
++ {t0+1*tc+1n} 0.4     {t0+1*tc+2n} -0.4
++ {t0+2*tc+1n} -0.4    {t0+2*tc+2n} 0.025
++ {t0+3*tc+1n} 0.025   {t0+3*tc+2n} -0.025)
 Bsp src_p 0 V = {vcm} + v(dc_half)
 Bsn src_n 0 V = {vcm} - v(dc_half)
 

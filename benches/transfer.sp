@@ -21,23 +21,24 @@ Vcal cal_source 0 0
 Vcalsign cal_sign_source 0 0
 
 * half the differential input, 50 mV to 750 mV in each half, interleaved
+* Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
 Vdc dc_half 0 PWL(0 0
-+ {t0+0*tc} 0       {t0+0*tc+1n} 0.025
-+ {t0+1*tc} 0.025   {t0+1*tc+1n} -0.375
-+ {t0+2*tc} -0.375  {t0+2*tc+1n} 0.125
-+ {t0+3*tc} 0.125   {t0+3*tc+1n} -0.275
-+ {t0+4*tc} -0.275  {t0+4*tc+1n} 0.225
-+ {t0+5*tc} 0.225   {t0+5*tc+1n} -0.175
-+ {t0+6*tc} -0.175  {t0+6*tc+1n} 0.325
-+ {t0+7*tc} 0.325   {t0+7*tc+1n} -0.075
-+ {t0+8*tc} -0.075  {t0+8*tc+1n} 0.075
-+ {t0+9*tc} 0.075   {t0+9*tc+1n} -0.325
-+ {t0+10*tc} -0.325 {t0+10*tc+1n} 0.175
-+ {t0+11*tc} 0.175  {t0+11*tc+1n} -0.225
-+ {t0+12*tc} -0.225 {t0+12*tc+1n} 0.275
-+ {t0+13*tc} 0.275  {t0+13*tc+1n} -0.125
-+ {t0+14*tc} -0.125 {t0+14*tc+1n} 0.375
-+ {t0+15*tc} 0.375  {t0+15*tc+1n} -0.025)
++ {t0+0*tc+1n} 0       {t0+0*tc+2n} 0.025
++ {t0+1*tc+1n} 0.025   {t0+1*tc+2n} -0.375
++ {t0+2*tc+1n} -0.375  {t0+2*tc+2n} 0.125
++ {t0+3*tc+1n} 0.125   {t0+3*tc+2n} -0.275
++ {t0+4*tc+1n} -0.275  {t0+4*tc+2n} 0.225
++ {t0+5*tc+1n} 0.225   {t0+5*tc+2n} -0.175
++ {t0+6*tc+1n} -0.175  {t0+6*tc+2n} 0.325
++ {t0+7*tc+1n} 0.325   {t0+7*tc+2n} -0.075
++ {t0+8*tc+1n} -0.075  {t0+8*tc+2n} 0.075
++ {t0+9*tc+1n} 0.075   {t0+9*tc+2n} -0.325
++ {t0+10*tc+1n} -0.325 {t0+10*tc+2n} 0.175
++ {t0+11*tc+1n} 0.175  {t0+11*tc+2n} -0.225
++ {t0+12*tc+1n} -0.225 {t0+12*tc+2n} 0.275
++ {t0+13*tc+1n} 0.275  {t0+13*tc+2n} -0.125
++ {t0+14*tc+1n} -0.125 {t0+14*tc+2n} 0.375
++ {t0+15*tc+1n} 0.375  {t0+15*tc+2n} -0.025)
 Bsp src_p 0 V = {vcm} + v(dc_half)
 Bsn src_n 0 V = {vcm} - v(dc_half)
 
