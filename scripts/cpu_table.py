@@ -1,60 +1,57 @@
 #!/usr/bin/env python3
-"""Run time of each stage bench at one corner, as a Markdown table."""
+"""CPU seconds of every stage bench run of a whole sign-off run, as a Markdown table."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 FINISHED = "Simulation executed from .control section"
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 BENCHES = ["function", "transfer", "sfdr", "settle", "noise", "offset", "swing"]
 
 
-def run_seconds(folder):
-    # time from the deck being written to the last log of the run
-    deck = folder / "run.sp"
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
-    if not deck.exists() or not logs:
-        raise FileNotFoundError(f"{folder} holds no finished run")
-    if FINISHED not in (folder / "run.log").read_text(errors="replace"):
+def cpu_seconds(folder):
+    # analysis CPU time of the deck's last rusage, which counts every analysis before it
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"{folder} holds no run log")
+    text = log.read_text(errors="replace")
+    if FINISHED not in text:
         raise FileNotFoundError(f"ngspice did not finish in {folder}")
-    return max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime
-
-
-def corner_folder(bench_folder, corner):
-    # a bench that runs at a fixed temperature names its folder after it
-    for folder in sorted(bench_folder.glob(f"{corner}*")):
-        if folder.name == corner or folder.name.startswith(f"{corner}_temp_"):
-            return folder
-    return None
+    times = ANALYSIS.findall(text)
+    if not times:
+        raise FileNotFoundError(f"{folder} has no rusage time in its log")
+    return float(times[-1])
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--runs", default="build/signoff/kavos/spec", help="spec folder of a whole signoff run")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     options = parser.parse_args()
 
-    # read each bench's run folder at the corner
+    # read every run folder of each bench: corners, samples and temperatures
     rows = []
     for bench in options.benches:
-        print(f"cpu: {bench} at {options.corner}", file=sys.stderr)
-        folder = corner_folder(Path(options.runs) / bench, options.corner)
-        if folder is None:
-            rows.append((bench, None, "no run at this corner"))
-            continue
-        try:
-            rows.append((bench, run_seconds(folder), folder.name))
-        except FileNotFoundError as error:
-            rows.append((bench, None, str(error)))
+        print(f"cpu: {bench}", file=sys.stderr)
+        folders = sorted(path for path in (Path(options.runs) / bench).glob("*") if path.is_dir())
+        if not folders:
+            rows.append((bench, "no run", None))
+        for folder in folders:
+            try:
+                rows.append((bench, folder.name, cpu_seconds(folder)))
+            except FileNotFoundError as error:
+                rows.append((bench, str(error), None))
 
-    # print the table
-    print(f"| Bench | Run folder | Seconds at {options.corner} |")
+    # print the table and the sum of what was measured
+    print("| Bench | Run | CPU seconds |")
     print("|---|---|---|")
-    for bench, seconds, folder in rows:
-        shown = f"{seconds:.0f}" if seconds is not None else "not measured"
-        print(f"| {bench} | {folder} | {shown} |")
-    return 0 if all(row[1] is not None for row in rows) else 1
+    for bench, run, seconds in rows:
+        print(f"| {bench} | {run} | {f'{seconds:.0f}' if seconds is not None else 'not measured'} |")
+    measured = [seconds for _, _, seconds in rows if seconds is not None]
+    print(f"| all | {len(measured)} of {len(rows)} runs measured | {sum(measured):.0f} |")
+    return 0 if len(measured) == len(rows) else 1
 
 
 if __name__ == "__main__":

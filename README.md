@@ -15,30 +15,32 @@ kavos is the differential sample-and-hold and sign stage in front of a 10-bit SA
               +-----------------------------------------------------------------+
 ```
 
-The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core has no layout yet, so every figure below is from the schematic, with junction areas on every MOSFET and estimated wire loads. No figure is extracted and no model exists yet.
+The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core (kavos_core, with its samplers, series and shunt switches, boosters and capacitor array) is drawn by `layout/kavos_core.py` and signed off alone with zero DRC errors and an LVS match. Every stage bench simulates the core's extracted netlist (capacitance only), with the sequencer, phase generator and comparator as schematics with junction areas on every MOSFET. No model exists yet.
+
+![kavos_core layout](doc/kavos_core.png)
 
 ## Results
 
-All figures are from the schematic (no layout or model exists yet). "Whole run" is the `signoff run signoff/kavos.toml` of 2026-12-22 (ended in SIGNOFF FAIL), in which every sfdr run ran out of its time-out and every noise run stopped at once; the noise figures come from separate `signoff sim signoff/kavos.toml noise --corner CORNER` runs of the noise command bench. "function tt" is `signoff sim signoff/kavos.toml function --corner tt`.
+Every figure below is from a `signoff sim signoff/kavos.toml BENCH` run of 2026-12-23 on the extracted core, at the three corners of the locked limits, unless the row says otherwise. The sfdr figures come from `signoff sim signoff/kavos.toml sfdr` of the same day, which also ran the five mismatch samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function (good conversions) | at least 16 | 16 | 16 | 16 (measurement re-read by hand after a fix) | function tt, whole run | met at tt |
-| gain (each half) | 1.80 to 2.00 V/V | 1.889, 1.894 | 1.581, 1.899 | 1.888, 1.889 | whole run, transfer | unmet at ss_cold |
-| shift_v | printed | 0.683 V | 0.605 V | 0.675 V | whole run, transfer | |
-| settling | at most 1 mV | | 81.0 mV | | whole run, settle | unmet |
-| snr (85 C, estimate) | at least 70 dB | 74.44 dB | 74.57 dB | 73.87 dB | noise command bench, each corner at 85 C | met |
-| offset_sigma (40 samples) | at most 12 mV | 5.06 mV | | | whole run, offset | met |
-| node_range (margin) | at least 0 V | -0.155 V | -0.323 V | 0.094 V | whole run, swing | unmet |
-| sfdr, sfdr_mismatch, power | 62 dB, 62 dB, 0.5 mW | timed out | timed out | timed out | whole run, sfdr | no figure |
+| function_tt, function (good conversions) | at least 16 | 16 | 16 | 16 | extracted | met |
+| gain (each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.877 | 1.854, 1.855 | extracted | met |
+| shift_v (transfer) | printed | 0.633 V | 0.648 V | 0.617 V | extracted | |
+| settling (ss_cold) | at most 1 mV | | 0.213 mV, tau 0.311 ns | | extracted | met |
+| snr (85 C, estimate from .noise and kT/C) | at least 70 dB | 75.17 dB | 75.04 dB | 75.07 dB | extracted | met |
+| offset_sigma (40 samples, tt) | at most 12 mV | 5.06 mV | | | schematic, whole run of 2026-12-22 | met |
+| node_range (margin) | at least 0 V | 0.117 V | 0.132 V | 0.095 V | extracted | met |
+| SFDR_ROW
+| core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866 | 1.876 | 1.855 | extracted | met |
+| core_area | stretch | 80,392 um2 | | | layout | printed |
 
-The worst settling, the low gain at ss_cold and part of the spread come from the first conversion after reset, described in `doc/notes/vcm_switch_first_conversion.md`.
-
-A stretch row gates nothing. Every row that is not met is listed in `signoff/pending` with its measured figure and reason, and CI prints that list.
+The model rows, the sequencer's own bench, reset test and OpenROAD flow are not built yet and stand on `signoff/pending`, with every other item not yet met.
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys and the `signoff` tool on the path. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has rows on `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys, KLayout with its Python module (`$PYTHON_EXE` is used where it is set), Magic, Netgen and the `signoff` tool on the path. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has rows on `signoff/pending`.
 
 Run the main job, the function bench at the typical corner, which prints each of its sixteen conversions:
 
@@ -62,7 +64,7 @@ make test
 | outp, outn | out | residue r = voutp - voutn, held from period 5 to the end of period 7 |
 | vcm, vhalf | in | VCM = 0.9 V and VFS/2 = 0.4 V from the bench |
 | clk | in | 160 MHz, eight periods a conversion |
-| rst_n | in | synchronous reset, released into period 0 |
+| rst_n | in | reset, asserted without a clock and released on a clock edge; period 0 starts one period after release |
 | cal_en, cal_sign | in | replace the comparator's decision by cal_sign |
 | sign | out | D1, high when vd > 0 |
 | ready | out | high in hold, periods 6 and 7 |
@@ -85,13 +87,15 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bootstrap_switch, vcm_switch, kavos_core, strongarm, nonoverlap and the top kavos |
+| layout/ | the klayout.db script that draws kavos_core, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog, synthesized to sky130_fd_sc_hd by `make all` into build/sequencer.spice |
 | benches/ | ngspice decks of the stage benches and of the block benches |
 | python/kavos/ | the measurements (reconstruction, SFDR, the two-line fit of G and S, settling and node margin) and the netlist reader of the noise bench |
-| tests/ | unit tests of the measurements, inputs in tests/cases/, the planted fault in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurements, inputs in tests/cases/, the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
+| crossings/ | the configuration of `make crossings`, which runs each block's shortest bench at the crossings of the ranges, outside CI |
 | doc/ | the design review, the block bench results and the notes on design failures |
 
-The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`) are not rows of the specification and run with `make blocks`. The results recorded so far are in `doc/blocks.md`.
+The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`) are not rows of the specification and run on the schematic with `make blocks`. Their results are in `doc/blocks.md`.
 
 The noise bench is a command bench, so that it runs unchanged on the schematic and on the extracted core. `python/noise_bench.py` reads the netlist that signoff simulates, finds the MIM units of C1, C2 and CX by the nets they join, names each floating node as that netlist does (`xssp.bt` in the schematic, `xssp_bt` once flat), and fills in `benches/noise.sp`. It stops before simulating if a unit on a plate net joins a pair that belongs to no capacitor, or if a capacitor or net is missing. `doc/notes/noise_bench_extracted.md` shows how to try it on a flat netlist.
