@@ -56,7 +56,7 @@ blocks: all
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: all
 	mkdir -p build
-	signoff run crossings/kavos.toml | tee build/crossings.txt
+	signoff run crossings/crossings.toml | tee build/crossings.txt
 
 # run time of each stage bench at the slow corner, read from the last whole sign-off run
 cpu:
