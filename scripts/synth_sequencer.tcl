@@ -8,14 +8,23 @@ set liberty $pdk/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set output build/sequencer.json
 
 # Collect the cells kept out of synthesis
+# Keep the single-drive gates, flip-flops, inverters and buffers that no_synth.cells lists. The
+# sequencer drives only gate inputs of the phase generator, and every transistor of it is
+# evaluated at each timestep of a stage bench and burns clock power, so the smaller cells
+# shorten every long run and lower the supply power.
+set single_drive {^sky130_fd_sc_hd__(a|o|and|or|nand|nor|xor|xnor|inv|buf|df)[a-z0-9]*_1$}
 set dont_use {}
 foreach list {drc_exclude.cells no_synth.cells} {
     set handle [open $pdk/libs.tech/openlane/sky130_fd_sc_hd/$list]
     foreach cell [split [read $handle] "\n"] {
         set cell [string trim $cell]
-        if {$cell ne "" && [string index $cell 0] ne "#"} {
-            lappend dont_use -dont_use $cell
+        if {$cell eq "" || [string index $cell 0] eq "#"} {
+            continue
         }
+        if {$list eq "no_synth.cells" && [regexp $single_drive $cell]} {
+            continue
+        }
+        lappend dont_use -dont_use $cell
     }
     close $handle
 }
@@ -41,7 +50,7 @@ foreach port {idle track decide pos neg stack ready sign} {
     yosys connect -set $port ${port}_core
 }
 yosys cd ..
-insbuf -buf sky130_fd_sc_hd__buf_2 A X
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
 # Number the instances
