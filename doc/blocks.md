@@ -31,6 +31,14 @@ The gaps bench drives the phase generator from PWL sequencer outputs through buf
 
 Every gap keeps at least 150 ps at ff_hot. At ss_cold five gaps exceed the planned 500 ps, most of all where a vcm_switch closes (R2 at the end of hold, 1.3 ns), because its booster lifts the gate slowly at 1.62 V and -40 C. No spec row depends on these gaps directly: R2 and R1 close into an 18.75 ns track phase, and settling at ss_cold is met with SS closing 538 ps after R1 opens. They stay on signoff/pending as `gaps_bench`. The 7 to 9 mV of "both high" is the crossing of the two edges at the start of shift, not an overlap.
 
-## Not yet recorded
+## Sequencer and phase generator race
 
-The race bench (sequencer and nonoverlap, sign edge stepped across the clock edge in 10 ps steps) ran out of its time-out at ss_cold and has no count yet, and it has not been run at ff_hot. The gaps bench of the nonoverlap has not been run at ff_hot and ss_cold. Both stand on signoff/pending.
+The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the sequencer at drive 2, before it was synthesized to single-drive cells.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| bad conversions | 0 of 41 | 0 of 41 |
+| worst delay from the falling clock edge of shift to dpos or dneg | 1690 ps | 814 ps |
+| conversions whose register took the new decision | 0 of 41 | 5 of 41 |
+
+The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).
