@@ -10,7 +10,7 @@ Vdd vdd 0 PWL(0 0 5n {vdd})
 
 * sequencer outputs, two conversions of 50 ns
 * The first conversion decides pos and the second neg. Edges are 100 ps and every output goes through a gate like the sequencer flops.
-Vtrack track_src 0 pwl(0 0 12.5n 0 12.6n {vdd} 31.25n {vdd} 31.35n 0 62.5n 0 62.6n {vdd} 81.25n {vdd} 81.35n 0)
+Vtrack track_src 0 pwl(0 0 12.5n 0 12.6n {vdd} 31.25n {vdd} 31.35n 0 62.5n 0 62.6n {vdd} 81.25n {vdd} 81.35n 0 112.5n 0 112.6n {vdd})
 Vdecide decide_src 0 pwl(0 0 31.25n 0 31.35n {vdd} 37.5n {vdd} 37.6n 0 81.25n 0 81.35n {vdd} 87.5n {vdd} 87.6n 0)
 Vpos pos_src 0 pwl(0 0 40.625n 0 40.725n {vdd} 62.5n {vdd} 62.6n 0)
 Vneg neg_src 0 pwl(0 0 90.625n 0 90.725n {vdd} 112.5n {vdd} 112.6n 0)
@@ -92,6 +92,10 @@ meas tran t_r2_on_pos when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=62n
 let t_down_off = max(t_dnv_off, t_dn_off)
 let gap_pos_ref2_ps = (t_r2_on_pos - t_down_off)*1e12
 
+* the down shift against the next track, where P0 and P1 close again
+meas tran t_p0_on_pos when v(trk)=$&on_p0 rise=1 from=62n
+let gap_pos_trk_ps = (t_p0_on_pos - t_down_off)*1e12
+
 * R2 against the up shift of neg, and back
 meas tran t_r2_off_neg when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=88n
 meas tran t_upv_on when v(xcore.xupvp.gate)=$&on_vcm rise=1 from=88n
@@ -105,10 +109,14 @@ meas tran t_up_off when v(dnegb)=$&on_up rise=1 from=112n
 meas tran t_r2_on_neg when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=112n
 let t_upward_off = max(t_upv_off, t_up_off)
 let gap_neg_ref2_ps = (t_r2_on_neg - t_upward_off)*1e12
+meas tran t_p0_on_neg when v(trk)=$&on_p0 rise=1 from=112n
+let gap_neg_trk_ps = (t_p0_on_neg - t_upward_off)*1e12
 
 echo "gap_trk_strobe_ps = $&gap_trk_strobe_ps"
 echo "gap_trk_pos_ps = $&gap_trk_pos_ps"
 echo "gap_trk_neg_ps = $&gap_trk_neg_ps"
+echo "gap_pos_trk_ps = $&gap_pos_trk_ps"
+echo "gap_neg_trk_ps = $&gap_neg_trk_ps"
 echo "gap_ref2_pos_ps = $&gap_ref2_pos_ps"
 echo "gap_pos_ref2_ps = $&gap_pos_ref2_ps"
 echo "gap_ref2_neg_ps = $&gap_ref2_neg_ps"
@@ -117,8 +125,8 @@ echo "gap_ref1_ser_ps = $&gap_ref1_ser_ps"
 echo "gap_ser_ref1_ps = $&gap_ser_ref1_ps"
 
 * minimum and maximum of the gaps that the break-before-make logic sets
-* Track falls a period and a half before the shift by the sequencer's own timing, so the two track gaps are printed but left out.
-let gaps = vector(7)
+* Track falls a period and a half before the shift by the sequencer's own timing, so the two track gaps at the shift are printed but left out.
+let gaps = vector(9)
 let gaps[0] = gap_trk_strobe_ps
 let gaps[1] = gap_ref2_pos_ps
 let gaps[2] = gap_pos_ref2_ps
@@ -126,6 +134,8 @@ let gaps[3] = gap_ref2_neg_ps
 let gaps[4] = gap_neg_ref2_ps
 let gaps[5] = gap_ref1_ser_ps
 let gaps[6] = gap_ser_ref1_ps
+let gaps[7] = gap_pos_trk_ps
+let gaps[8] = gap_neg_trk_ps
 let gap_min_ps = minimum(gaps)
 let gap_max_ps = maximum(gaps)
 echo "gap_min_ps = $&gap_min_ps"

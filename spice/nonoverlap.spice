@@ -3,8 +3,10 @@
 
 * enables
 * Each and/or pair gives a true and a complement enable with matched delay, so every output has two inverter stages after it.
-Xen_trk strobe track vss vss vdd vdd trk_en sky130_fd_sc_hd__and2b_2
-Xen_trkb strobe track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or2b_1
+* Track closes P1 and P0 only after dpos and dneg have opened, so CX never joins VCM to VFS/2 at the end of hold.
+Xen_trk strobe track dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_2
+Xen_trkb strobe shifting track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or3b_1
+Xen_shifting dposb dnegb vss vss vdd vdd shifting sky130_fd_sc_hd__nand2_1
 Xen_strobe trk decide vss vss vdd vdd strobe_early sky130_fd_sc_hd__and2b_1
 * The booster holds the sampler's gate up after trk falls, so delay the strobe by a buffer: 112 ps of gap at ff_hot without it.
 Xdly_strobe strobe_early vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1

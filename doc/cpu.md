@@ -1,17 +1,33 @@
 # CPU time
 
-Each bench runs as one single-thread ngspice process. The table gives the time from the deck being written to the end of its log for each stage bench at ss_cold, read by `make cpu` (scripts/cpu_table.py) from the whole `signoff run signoff/kavos.toml` of 2026-12-22, which ran 8 to 9 runs at once on 8 cores. These are wall seconds of a single-thread run on a loaded machine, so they are an upper bound on its CPU time. That run used KLU for every deck.
+Each bench runs as one single-thread ngspice process, and every stage deck prints its own analysis CPU time with `rusage time`. `make cpu` (scripts/cpu_table.py) reads that figure from every run folder of a whole `signoff run signoff/kavos.toml` and sums it.
 
-| Bench | Run folder | Seconds at ss_cold |
+## Where the time goes
+
+A stage deck holds about 990 MOSFETs at drive 2: 576 in the synthesized sequencer, 182 in the phase generator, 148 in the core and 27 in each strongarm. ngspice evaluates every device at every Newton iteration, and that load is 72 to 77 % of the analysis time, so the cost of an iteration follows the device count and the logic carries more than half of every run. The timestep is set by edges: every 100 ps edge costs about 14 timepoints, and the whole stage, the logic alone and the core alone need nearly the same grid (7735, 7548 and 6624 accepted timepoints in 400 ns at tt). These figures come from copies of the sfdr deck with `rusage all` at every clock period, run by hand with one thread on 2026-12-23 on the schematic core. The scripts of that study were not committed.
+
+At ss_cold a timepoint took 9.7 Newton iterations against 4.2 at tt when the deck started at full supply, and the three decide periods that held about 700 timepoints each were at vd = -0.30, -0.18 and -0.43 V, none near zero. A decide period at vd = 0, forced through cal_en, holds as many timepoints as any other.
+
+## Cuts
+
+| Cut | Effect | Figures moved |
 |---|---|---|
-| function | ss_cold | 930 |
-| transfer | ss_cold | 795 |
-| sfdr | ngspice did not finish in build/signoff/kavos/spec/sfdr/ss_cold | not measured |
-| settle | ss_cold | 421 |
-| noise | ngspice did not finish in build/signoff/kavos/spec/noise/ss_cold_temp_85 | not measured |
-| offset | no run at this corner | not measured |
-| swing | ss_cold | 187 |
+| Every stage deck ramps its supply from 0 V | sfdr at ss_cold, 2 us: 1687 s to 701 s of CPU (579,668 to 260,384 Newton iterations); no change at tt | residues from the third conversion on moved by at most 0.024 mV at tt and 0.010 mV at ss_cold; the first conversion is the one that the reset fix mends |
+| Sequencer synthesized to single-drive cells | gates alone at drive 1: 1.19 times faster at tt, 1.35 at ss_cold; every cell at drive 1: 1.27 and 1.46 times | the sample instant moves by up to 26 ps, so the sine residues move; G and S are measured in the same run, and the rows were run again after the change |
 
-The sfdr runs did not finish within their time-out of 60 minutes (20 minutes, patience 3) at any corner or sample, and the noise runs stopped at once because .noise cannot run with KLU (now fixed, see doc/notes/klu_noise.md). The offset bench runs only at tt, in 40 mismatch samples. A 250 ns stretch of the function deck at tt took 139 s with KLU and 194 s without it, with three runs at once.
+Solver settings that coarsen the grid were tried on a 400 ns window at tt and rejected, because each moved a residue by more than the 0.02 mV that S needs: trtol = 20 (1.12 mV), chgtol = 1e-13 (4.57 mV), tmax = 1 ns (0.076 mV), gear (0.106 mV), vntol = 1e-5 (0.121 mV) and bypass (0.121 mV). abstol = 1e-10, itl4 = 30 and running without KLU gave no gain.
 
-The whole run took 44 minutes (17:05 to 17:49) and ended in SIGNOFF FAIL, with the sfdr runs cut off by their time-out. No whole `.ci/run` on a clean clone has finished yet, so the CI time against the 30 minute aim is not known.
+## Tolerance of the sfdr deck
+
+S must move by less than 0.02 mV when reltol is tightened tenfold. The sfdr deck of the signoff run, on the extracted core, was run by hand up to the end of the two conversions at vd = 0 (350 ns), once at reltol = 1e-4 and once at 1e-5, at tt and at ff_hot, on 2026-12-23 with the sequencer at drive 2.
+
+| Corner | S at reltol = 1e-4 | S at reltol = 1e-5 | Difference | CPU seconds |
+|---|---|---|---|---|
+| tt | 633.3899 mV | 633.3944 mV | 0.0045 mV | 160, 395 |
+| ff_hot | 616.7010 mV | 616.7091 mV | 0.0081 mV | 248, 509 |
+
+S at 1e-4 equals the S of the whole sfdr run at the same corner to the last printed digit, so reltol = 1e-4 stays.
+
+## Whole runs
+
+WHOLE_RUN
