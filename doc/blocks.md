@@ -16,20 +16,21 @@ The offset bench of the whole sign-off run drew 40 fixed-seed mismatch samples a
 
 ## nonoverlap
 
-The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. Runs: `signoff sim signoff/kavos.toml gaps --corner CORNER --schematic` of 2026-12-23, with the strobe delayed by one buffer.
+The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. Runs: `signoff sim signoff/kavos.toml gaps --corner CORNER --schematic` of 2026-12-23, with the strobe delayed by one buffer and track gated by dposb and dnegb.
 
 | Gap (ps) | tt | ss_cold | ff_hot | Plan |
 |---|---|---|---|---|
-| S1 off to strobe on | 187 (before the strobe buffer) | 422 | 154 | 150 to 500 |
+| S1 off to strobe on | 250 | 439 | 158 | 150 to 500 |
 | R2 off to the down shift on (pos) | 277 | 490 | 195 | 150 to 500 |
-| down shift off to R2 on (pos) | 642 | 1303 | 405 | 150 to 500 |
-| R2 off to the up shift on (neg) | 390 | 720 | 254 | 150 to 500 |
-| up shift off to R2 on (neg) | 605 | 1252 | 377 | 150 to 500 |
-| R1 off to SS on | 308 | 538 | 215 | 150 to 500 |
-| SS off to R1 on | 345 | 683 | 231 | 150 to 500 |
-| dpos and dneg both high (mV) | 8.7 | 7.4 | | 0 |
+| down shift off to R2 on (pos) | 640 | 1300 | 397 | 150 to 500 |
+| down shift off to P0 on, end of hold (pos) | 309 | 509 | 235 | 150 to 500 |
+| R2 off to the up shift on (neg) | 391 | 721 | 255 | 150 to 500 |
+| up shift off to R2 on (neg) | 603 | 1250 | 366 | 150 to 500 |
+| up shift off to P0 on, end of hold (neg) | 309 | 509 | 235 | 150 to 500 |
+| R1 off to SS on | 309 | 538 | 215 | 150 to 500 |
+| SS off to R1 on | 360 | 693 | 235 | 150 to 500 |
 
-Every gap keeps at least 150 ps at ff_hot. At ss_cold five gaps exceed the planned 500 ps, most of all where a vcm_switch closes (R2 at the end of hold, 1.3 ns), because its booster lifts the gate slowly at 1.62 V and -40 C. No spec row depends on these gaps directly: R2 and R1 close into an 18.75 ns track phase, and settling at ss_cold is met with SS closing 538 ps after R1 opens. They stay on signoff/pending as `gaps_bench`. The 7 to 9 mV of "both high" is the crossing of the two edges at the start of shift, not an overlap.
+Every gap keeps at least 150 ps at ff_hot. Before the strobe buffer, S1 off to strobe on was 112 ps at ff_hot, and before track waited for dposb and dnegb, P0 closed 39 ps before the down shift opened at tt (see doc/notes/track_against_shift.md). At ss_cold six gaps exceed the planned 500 ps, most of all where a vcm_switch closes (R2 at the end of hold, 1.3 ns), because its booster lifts the gate slowly at 1.62 V and -40 C. No spec row depends on these gaps directly: R2 and R1 close into an 18.75 ns track phase, and settling at ss_cold is met with SS closing 538 ps after R1 opens. They stay on signoff/pending as `gaps_bench`. dpos and dneg are never high together (7 to 9 mV is the edge of one crossing the other's low level).
 
 ## Sequencer and phase generator race
 
