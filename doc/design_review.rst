@@ -113,3 +113,41 @@ The first simulations of the whole stage, and a review of the revised plan with 
      - sfdr_mismatch times out, and the state at the first conversion is left to the solver
      - Every stage deck ramps the supply from 0 V with rst_n low.
      - the run logs of every stage deck show no failed gmin or source stepping; the five sfdr_mismatch samples finish within their time-out
+
+Findings on the drawn core
+--------------------------
+
+The first runs of the stage on the extracted core, and the gaps measured at the switch gates, showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The extracted wiring puts about 86 fF on outp and outn, so the output trim of 77 fF took the output load to about 200 fF, and the core's gain fell to 1.830 at ff_hot against the 1.80 row.
+     - erodes the gain margin
+     - The output trim is now 3.6 um square, about 26 fF, so that wiring, trim and both comparators stay near the planned 150 fF. The core's gain is 1.855 to 1.876.
+     - ``core`` in ``signoff/kavos_core.toml`` at every corner; ``transfer`` on the extracted core
+   * - The benches stepped the DC input 0.24 ns before the clock edge that ends hold, and the residue is read just after that edge. The open samplers and the drawn input wiring couple about 0.6 % of the step onto the held output, so the settle bench read 5.46 mV on the extracted core at ss_cold.
+     - the settling row measured the bench
+     - Every DC step starts 1 ns into track. The sfdr sine still moves through hold.
+     - ``settle`` at ss_cold on the extracted core: 0.213 mV
+   * - At the end of hold the same clock edge raises track and drops pos or neg. Measured at the switch gates, P0 closed 39 ps before the down shift opened at tt, joining VCM to VFS/2 through CX's switches.
+     - breaks the break-before-make plan, and wastes reference charge every conversion
+     - The track enable also waits for dposb and dnegb, the shift drivers' rail-level outputs.
+     - ``gaps`` at tt, ss_cold and ff_hot: 309, 509 and 235 ps
+   * - With the sampler's boosted gate still high after trk falls, the strobe started 112 ps after S1 opened at ff_hot.
+     - breaks the 150 ps plan
+     - One buffer delays the strobe enable.
+     - ``gaps`` at ff_hot: 158 ps
+   * - The boosters of the vcm_switch cells lift their gates slowly at ss_cold, so six gaps reach 509 to 1300 ps against the planned 500 ps.
+     - none of the rows; R1 and R2 close into an 18.75 ns track phase
+     - Not made yet. It stays on ``signoff/pending`` as ``gaps_bench``.
+     - ``gaps`` at ss_cold
+   * - On the extracted core the stage drew 0.514 mW at tt against the 0.5 mW row: 305 uW in the core's boosters, which charge their gate and pg nodes with the drawn wiring every conversion, 120 uW in the phase drivers, 84 uW in the sequencer and 3 uW in the sign comparator.
+     - breaks power
+     - The sequencer is synthesized to single-drive cells, and the track gating removed the end-of-hold short. The stage draws 0.489 mW at tt.
+     - ``sfdr`` at tt prints ``power_mw``
