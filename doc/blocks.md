@@ -34,12 +34,12 @@ Every gap keeps at least 150 ps at ff_hot. Before the strobe buffer, S1 off to s
 
 ## Sequencer and phase generator race
 
-The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the sequencer at drive 2, before it was synthesized to single-drive cells.
+The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the sequencer synthesized to single-drive cells and track gated by dposb and dnegb.
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
 | bad conversions | 0 of 41 | 0 of 41 |
-| worst delay from the falling clock edge of shift to dpos or dneg | 1690 ps | 814 ps |
-| conversions whose register took the new decision | 0 of 41 | 5 of 41 |
+| worst delay from the falling clock edge of shift to dpos or dneg | 1724 ps | 804 ps |
+| conversions whose register took the new decision | 1 of 41 | 6 of 41 |
 
 The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).
