@@ -30,4 +30,14 @@ S at 1e-4 equals the S of the whole sfdr run at the same corner to the last prin
 
 ## Whole runs
 
-WHOLE_RUN
+These are the analysis CPU seconds of the runs of `signoff sim signoff/kavos.toml sfdr -j 4` and `signoff sim signoff/kavos.toml function transfer swing settle -j 3` of 2026-12-23 on the extracted core, after the last change to the sequencer, read with `python3 scripts/cpu_table.py --runs FOLDER`.
+
+| Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
+|---|---|---|---|---|
+| sfdr | 554 | 930 | 1400 | 552, 511, 1229, 1165, 530 |
+| function | 238 | 267 | 215 | |
+| transfer | 223 | 229 | 229 | |
+| settle | | 126 | | |
+| swing | 64 | 63 | 61 | |
+
+The eight sfdr runs took 115 CPU-minutes and 35 minutes of wall time with four at once, and the ten short runs 29 CPU-minutes. Why ff_hot and two of the mismatch samples take twice as long as tt was not found. The sfdr bench's time-out is 45 minutes, because ff_hot took 23 minutes of CPU while seven other runs shared the machine.
