@@ -1,17 +1,4 @@
-"""Draws kavos_core (spice/kavos_core.spice) with klayout.db, in um.
-
-Floor plan, bottom to top:
-- one row of transistors over a p-tap strip (vss); the p side's switches on the left, the n side's on the right;
-  each bootstrap_switch and vcm_switch keeps its pfets in an n-well of its own, tied to its boost node bt;
-- a channel: one met3 track a net, met2 stubs up from the transistors, met4 stubs down from the capacitors;
-- the capacitors: the p side's boost capacitors, the main array, the n side's boost capacitors.
-  The main array holds C1, C2 and CX of both sides (64 units) in common centroid inside a ring of dummies
-  (36 units, both plates on vss). Each half column of the array is one capacitor's units on one met3 bottom
-  plate; a half column and its point mirror belong to the same capacitor, and the left and right halves mirror p
-  into n. Top plates go down on met4, bottom plates on met2.
-
-Usage: python3 layout/kavos_core.py OUT.gds
-"""
+"""Layout of kavos_core, drawn with klayout.db in um."""
 
 import sys
 

@@ -85,6 +85,10 @@ make test
 
 The sample is taken where track falls at the samplers. One flip-flop samples the decision at the edge that ends decide, and pos and neg are loaded from its two outputs on the falling edge half a period later.
 
+## Layout of the core
+
+`make layout` draws build/kavos_core.gds. One row of transistors sits over a p-tap strip, the p side's switches on the left and the n side's on the right, and each bootstrap_switch and vcm_switch keeps its pfets in an n-well of its own, tied to its boost node. Above the row a channel holds one met3 track a net. Above the channel lie the p side's boost capacitors, the main array and the n side's boost capacitors. The main array holds C1, C2 and CX of both sides (64 units of 0.5 pF) in common centroid inside a ring of 36 dummy units tied to vss. Each half column is one capacitor's units on one met3 bottom plate, a half column and its point mirror belong to the same capacitor, and the left and right halves mirror p into n. The core measures 325 um by 247 um.
+
 ## Layout of the project
 
 | Folder | Contents |
