@@ -41,3 +41,76 @@ These are the analysis CPU seconds of the runs of `signoff sim signoff/kavos.tom
 | swing | 64 | 63 | 61 | |
 
 The eight sfdr runs took 115 CPU-minutes and 35 minutes of wall time with four at once, and the ten short runs 29 CPU-minutes. Why ff_hot and two of the mismatch samples take twice as long as tt was not found. The sfdr bench's time-out is 45 minutes, because ff_hot took 23 minutes of CPU while seven other runs shared the machine.
+
+## The whole run of CI
+
+`.ci/run` was run once on a clean clone of commit e8c3681 with an empty HOME, on 8 cores, on 2026-12-23. It took 2142 s of wall time and 11575 s of user CPU (193 CPU-minutes, rusage of the whole run, installs and unit tests included). It ended in SIGNOFF FAIL because the planted fault shift_swapped still patched the schematic of kavos_core, which the stage no longer simulates once the core is drawn, so it stopped before `signoff/kavos_core.toml`. The fault was then moved to the phase generator, which the stage still simulates as a schematic. Every spec row that is built was met in that run, and the open rows were those on `signoff/pending`.
+
+Each stage run's analysis CPU time in that run, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`:
+
+| Bench | Run | CPU seconds |
+|---|---|---|
+| function | ff_hot | 255 |
+| function | ss_cold | 275 |
+| function | tt | 265 |
+| transfer | ff_hot | 243 |
+| transfer | ss_cold | 307 |
+| transfer | tt | 307 |
+| sfdr | ff_hot | 1726 |
+| sfdr | ss_cold | 1202 |
+| sfdr | tt | 672 |
+| sfdr | tt_sample_1 | 615 |
+| sfdr | tt_sample_2 | 573 |
+| sfdr | tt_sample_3 | 1641 |
+| sfdr | tt_sample_4 | 1594 |
+| sfdr | tt_sample_5 | 645 |
+| settle | ss_cold | 182 |
+| noise | ff_hot_temp_85 | 15 |
+| noise | ss_cold_temp_85 | 14 |
+| noise | tt_temp_85 | 15 |
+| offset | tt_sample_1 | 12 |
+| offset | tt_sample_10 | 11 |
+| offset | tt_sample_11 | 11 |
+| offset | tt_sample_12 | 11 |
+| offset | tt_sample_13 | 11 |
+| offset | tt_sample_14 | 11 |
+| offset | tt_sample_15 | 12 |
+| offset | tt_sample_16 | 12 |
+| offset | tt_sample_17 | 11 |
+| offset | tt_sample_18 | 11 |
+| offset | tt_sample_19 | 12 |
+| offset | tt_sample_2 | 11 |
+| offset | tt_sample_20 | 11 |
+| offset | tt_sample_21 | 15 |
+| offset | tt_sample_22 | 12 |
+| offset | tt_sample_23 | 14 |
+| offset | tt_sample_24 | 15 |
+| offset | tt_sample_25 | 15 |
+| offset | tt_sample_26 | 12 |
+| offset | tt_sample_27 | 12 |
+| offset | tt_sample_28 | 12 |
+| offset | tt_sample_29 | 11 |
+| offset | tt_sample_3 | 12 |
+| offset | tt_sample_30 | 11 |
+| offset | tt_sample_31 | 11 |
+| offset | tt_sample_32 | 12 |
+| offset | tt_sample_33 | 12 |
+| offset | tt_sample_34 | 11 |
+| offset | tt_sample_35 | 12 |
+| offset | tt_sample_36 | 13 |
+| offset | tt_sample_37 | 11 |
+| offset | tt_sample_38 | 11 |
+| offset | tt_sample_39 | 12 |
+| offset | tt_sample_4 | 10 |
+| offset | tt_sample_40 | 11 |
+| offset | tt_sample_5 | 10 |
+| offset | tt_sample_6 | 11 |
+| offset | tt_sample_7 | 11 |
+| offset | tt_sample_8 | 11 |
+| offset | tt_sample_9 | 11 |
+| swing | ff_hot | 105 |
+| swing | ss_cold | 101 |
+| swing | tt | 95 |
+| all | 61 of 61 runs measured | 11315 |
+
+The sum, 189 CPU-minutes, and the 193 of the whole run are over the 150 CPU-minutes that this stage may take before the model is added, and over the 190 of a whole run, without the drawn core's configuration (about 5 CPU-minutes) and the fault's rerun of function. The eight sfdr runs took 144 of them, 25 % more than when four ran at once; why was not measured. This stands on `signoff/pending` as `cpu_budget`.
