@@ -44,73 +44,75 @@ The eight sfdr runs took 115 CPU-minutes and 35 minutes of wall time with four a
 
 ## The whole run of CI
 
-`.ci/run` was run once on a clean clone of commit e8c3681 with an empty HOME, on 8 cores, on 2026-12-23. It took 2142 s of wall time and 11575 s of user CPU (193 CPU-minutes, rusage of the whole run, installs and unit tests included). It ended in SIGNOFF FAIL because the planted fault shift_swapped still patched the schematic of kavos_core, which the stage no longer simulates once the core is drawn, so it stopped before `signoff/kavos_core.toml`. The fault was then moved to the phase generator, which the stage still simulates as a schematic. Every spec row that is built was met in that run, and the open rows were those on `signoff/pending`.
+`.ci/run` was run twice on a clean clone with an empty HOME, on 8 cores, on 2026-12-23. The first run (commit e8c3681, 2142 s of wall time, 193 CPU-minutes) ended in SIGNOFF FAIL because the planted fault shift_swapped still patched the schematic of kavos_core, which the stage no longer simulates once the core is drawn. The fault was then moved to the phase generator, which the stage still simulates as a schematic.
 
-Each stage run's analysis CPU time in that run, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`:
+The second run (commit 54935ec) passed: `signoff run signoff/kavos.toml` ended in SIGNOFF OPEN with only the rows of `signoff/pending` open, and `signoff run signoff/kavos_core.toml` in SIGNOFF PASS. It took 2379 s of wall time and 11483 s of user CPU (191 CPU-minutes, rusage of the whole `.ci/run`, installs, unit tests, both configurations and both faults included). Another sign-off run of the project was still running on the same machine for its first 20 minutes.
+
+Each stage run's analysis CPU time in the second run, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`:
 
 | Bench | Run | CPU seconds |
 |---|---|---|
-| function | ff_hot | 255 |
-| function | ss_cold | 275 |
-| function | tt | 265 |
-| transfer | ff_hot | 243 |
-| transfer | ss_cold | 307 |
-| transfer | tt | 307 |
-| sfdr | ff_hot | 1726 |
-| sfdr | ss_cold | 1202 |
-| sfdr | tt | 672 |
-| sfdr | tt_sample_1 | 615 |
-| sfdr | tt_sample_2 | 573 |
-| sfdr | tt_sample_3 | 1641 |
-| sfdr | tt_sample_4 | 1594 |
-| sfdr | tt_sample_5 | 645 |
-| settle | ss_cold | 182 |
+| function | ff_hot | 337 |
+| function | ss_cold | 406 |
+| function | tt | 360 |
+| transfer | ff_hot | 285 |
+| transfer | ss_cold | 359 |
+| transfer | tt | 331 |
+| sfdr | ff_hot | 1874 |
+| sfdr | ss_cold | 1416 |
+| sfdr | tt | 939 |
+| sfdr | tt_sample_1 | 856 |
+| sfdr | tt_sample_2 | 840 |
+| sfdr | tt_sample_3 | 1710 |
+| sfdr | tt_sample_4 | 1589 |
+| sfdr | tt_sample_5 | 813 |
+| settle | ss_cold | 149 |
 | noise | ff_hot_temp_85 | 15 |
-| noise | ss_cold_temp_85 | 14 |
-| noise | tt_temp_85 | 15 |
-| offset | tt_sample_1 | 12 |
+| noise | ss_cold_temp_85 | 15 |
+| noise | tt_temp_85 | 16 |
+| offset | tt_sample_1 | 11 |
 | offset | tt_sample_10 | 11 |
-| offset | tt_sample_11 | 11 |
-| offset | tt_sample_12 | 11 |
+| offset | tt_sample_11 | 13 |
+| offset | tt_sample_12 | 12 |
 | offset | tt_sample_13 | 11 |
-| offset | tt_sample_14 | 11 |
-| offset | tt_sample_15 | 12 |
-| offset | tt_sample_16 | 12 |
+| offset | tt_sample_14 | 12 |
+| offset | tt_sample_15 | 11 |
+| offset | tt_sample_16 | 11 |
 | offset | tt_sample_17 | 11 |
 | offset | tt_sample_18 | 11 |
 | offset | tt_sample_19 | 12 |
-| offset | tt_sample_2 | 11 |
+| offset | tt_sample_2 | 12 |
 | offset | tt_sample_20 | 11 |
-| offset | tt_sample_21 | 15 |
-| offset | tt_sample_22 | 12 |
-| offset | tt_sample_23 | 14 |
-| offset | tt_sample_24 | 15 |
-| offset | tt_sample_25 | 15 |
+| offset | tt_sample_21 | 11 |
+| offset | tt_sample_22 | 11 |
+| offset | tt_sample_23 | 11 |
+| offset | tt_sample_24 | 11 |
+| offset | tt_sample_25 | 11 |
 | offset | tt_sample_26 | 12 |
-| offset | tt_sample_27 | 12 |
-| offset | tt_sample_28 | 12 |
+| offset | tt_sample_27 | 11 |
+| offset | tt_sample_28 | 11 |
 | offset | tt_sample_29 | 11 |
-| offset | tt_sample_3 | 12 |
-| offset | tt_sample_30 | 11 |
+| offset | tt_sample_3 | 11 |
+| offset | tt_sample_30 | 12 |
 | offset | tt_sample_31 | 11 |
 | offset | tt_sample_32 | 12 |
-| offset | tt_sample_33 | 12 |
+| offset | tt_sample_33 | 11 |
 | offset | tt_sample_34 | 11 |
-| offset | tt_sample_35 | 12 |
-| offset | tt_sample_36 | 13 |
+| offset | tt_sample_35 | 11 |
+| offset | tt_sample_36 | 11 |
 | offset | tt_sample_37 | 11 |
 | offset | tt_sample_38 | 11 |
 | offset | tt_sample_39 | 12 |
-| offset | tt_sample_4 | 10 |
+| offset | tt_sample_4 | 11 |
 | offset | tt_sample_40 | 11 |
-| offset | tt_sample_5 | 10 |
+| offset | tt_sample_5 | 12 |
 | offset | tt_sample_6 | 11 |
 | offset | tt_sample_7 | 11 |
 | offset | tt_sample_8 | 11 |
-| offset | tt_sample_9 | 11 |
-| swing | ff_hot | 105 |
-| swing | ss_cold | 101 |
-| swing | tt | 95 |
-| all | 61 of 61 runs measured | 11315 |
+| offset | tt_sample_9 | 12 |
+| swing | ff_hot | 67 |
+| swing | ss_cold | 76 |
+| swing | tt | 66 |
+| all | 61 of 61 runs measured | 12967 |
 
-The sum, 189 CPU-minutes, and the 193 of the whole run are over the 150 CPU-minutes that this stage may take before the model is added, and over the 190 of a whole run, without the drawn core's configuration (about 5 CPU-minutes) and the fault's rerun of function. The eight sfdr runs took 144 of them, 25 % more than when four ran at once; why was not measured. This stands on `signoff/pending` as `cpu_budget`.
+The runs' own analysis times add up to 12967 s (216 CPU-minutes), more than the 191 CPU-minutes that `/usr/bin/time` gave for the whole `.ci/run`, so that figure did not count every child process. Either way the run is over the 150 CPU-minutes that this stage may take before the model is added, and over the 190 of a whole run on 2 cores. The eight sfdr runs took 167 CPU-minutes of it, about 45 % more than when four ran at once with nothing else on the machine; why was not measured. This stands on `signoff/pending` as `cpu_budget`.
