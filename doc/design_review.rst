@@ -80,7 +80,7 @@ The first simulations of the whole stage, and a review of the revised plan with 
    * - The transistor SFDR record is noiseless, because ngspice devices are silent in transient. A model that adds its 74 dB of noise to a 32-point record reads about 5 dB worse at ff_hot.
      - breaks model_sfdr at ff_hot
      - The model's 32-point comparison runs with its noise off, and the 1024-point SNDR record keeps it.
-     - ``model`` at every corner
+     - ``model`` at every corner, not built yet (``model_sfdr`` on ``signoff/pending``)
    * - Once the core is drawn, the netlist is flat with renumbered devices and renamed nets, and the noise deck read its capacitors and pinned nodes by hierarchical names.
      - snr has no figure on the drawn core
      - The noise bench finds C1, C2 and CX by the nets they join and pins inner nodes by names that the extracted netlist keeps.
@@ -108,7 +108,7 @@ The first simulations of the whole stage, and a review of the revised plan with 
    * - With a synchronous reset and the clock stopped until release, the registers could wake in any period with idle low, R1 and R2 closed on uncharged boosters. In Icarus every output stayed unknown until the first edge.
      - the first conversion after a reset with the clock stopped, and logic_reset
      - Reset asserts without a clock on idle and on every register, the shift-direction registers included, and is released on a clock edge into period 0.
-     - the reset test in Icarus with the clock stopped through reset; ``function`` from reset at every corner
+     - the reset test in Icarus with the clock stopped through reset, not built yet (``logic_reset`` on ``signoff/pending``); ``function`` from reset at every corner
    * - Decks that started at full supply asked the solver for an operating point with bistable latches and boost capacitors that have no DC path. Gmin stepping failed in 7 of 8 sfdr runs, and one mismatch sample fell back to a transient operating point that ran for over 43 minutes.
      - sfdr_mismatch times out, and the state at the first conversion is left to the solver
      - Every stage deck ramps the supply from 0 V with rst_n low.
