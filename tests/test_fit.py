@@ -35,32 +35,36 @@ def test_one_sided_input_fails():
         fit_transfer([0.1, -0.2], [0.1, 0.2], [1, 0])
 
 
+DC_VD = np.array([0.3, -0.3, 0.6, -0.6])
+FOLD_D1 = np.array([1, -1])
+
+
 def cubic_stage(vd, d1, gain=1.88, cubic=-0.002, shift=0.6834, offset=0.002):
     return gain * vd + cubic * vd**3 - d1 * shift + offset
 
 
+def cubic_fold(fold_d1=FOLD_D1):
+    # measure the cubic stage from its DC conversions and its fold pair
+    d1 = np.sign(DC_VD)
+    return fold_transfer(DC_VD, cubic_stage(DC_VD, d1), d1, [0.0, 0.0], cubic_stage(0.0, FOLD_D1), fold_d1)
+
+
 def test_fold_recovers_a_known_shift_under_a_cubic():
     print("S at the fold, gain from the halves, cubic transfer")
-    vd = np.array([0.3, -0.3, 0.6, -0.6])
-    d1 = np.sign(vd)
-    fold_d1 = np.array([1, -1])
-    measured = fold_transfer(vd, cubic_stage(vd, d1), d1, [0.0, 0.0], cubic_stage(0.0, fold_d1), fold_d1)
+    measured = cubic_fold()
     assert measured.shift == pytest.approx(0.6834, abs=0.05e-3)
     assert measured.offset == pytest.approx(0.002, abs=1e-9)
     assert measured.gain == pytest.approx(1.88 - 0.002 * 0.63, abs=1e-9)
 
     # a swapped pair flips the sign of S
-    swapped = fold_transfer(vd, cubic_stage(vd, d1), d1, [0.0, 0.0], cubic_stage(0.0, fold_d1), -fold_d1)
+    swapped = cubic_fold(-FOLD_D1)
     assert swapped.shift == pytest.approx(-0.6834, abs=0.05e-3)
 
 
 def test_fold_gives_the_known_sfdr_of_a_cubic():
     print("32-point sine through the cubic stage, rebuilt with S from the fold")
     from kavos.spectrum import sfdr_db
-    vd = np.array([0.3, -0.3, 0.6, -0.6])
-    d1 = np.sign(vd)
-    fold_d1 = np.array([1, -1])
-    measured = fold_transfer(vd, cubic_stage(vd, d1), d1, [0.0, 0.0], cubic_stage(0.0, fold_d1), fold_d1)
+    measured = cubic_fold()
     sine = 0.8 * np.sin(2 * np.pi * 15 * np.arange(32) / 32 + 0.2)
     sine_d1 = np.where(sine > 0, 1, -1)
     rebuilt = reconstruct(cubic_stage(sine, sine_d1), sine_d1, measured)
@@ -76,7 +80,6 @@ def test_fold_gives_the_known_sfdr_of_a_cubic():
 @pytest.mark.parametrize("fold_vd, fold_d1", [([0.0, 0.0], [1, 1]), ([0.0, 0.005], [1, -1]), ([0.0], [1])])
 def test_fold_refuses_a_bad_pair(fold_vd, fold_d1):
     print(f"fold pair {fold_vd} {fold_d1}")
-    vd = np.array([0.3, -0.3, 0.6, -0.6])
-    d1 = np.sign(vd)
+    d1 = np.sign(DC_VD)
     with pytest.raises(FitError):
-        fold_transfer(vd, cubic_stage(vd, d1), d1, fold_vd, [0.1] * len(fold_vd), fold_d1)
+        fold_transfer(DC_VD, cubic_stage(DC_VD, d1), d1, fold_vd, [0.1] * len(fold_vd), fold_d1)
