@@ -6,23 +6,24 @@
 .include spice/strongarm.spice
 
 * supply ramp
-Vdd vdd 0 PWL(0 0 5n {vdd})
+Vdd vdd 0 PWL(0 0 10n {vdd})
 
 * sequencer outputs, two conversions of 50 ns
 * The first conversion decides pos and the second neg. Edges are 100 ps and every output goes through a gate like the sequencer flops.
-Vtrack track_src 0 pwl(0 0 12.5n 0 12.6n {vdd} 31.25n {vdd} 31.35n 0 62.5n 0 62.6n {vdd} 81.25n {vdd} 81.35n 0 112.5n 0 112.6n {vdd})
-Vdecide decide_src 0 pwl(0 0 31.25n 0 31.35n {vdd} 37.5n {vdd} 37.6n 0 81.25n 0 81.35n {vdd} 87.5n {vdd} 87.6n 0)
-Vpos pos_src 0 pwl(0 0 40.625n 0 40.725n {vdd} 62.5n {vdd} 62.6n 0)
-Vneg neg_src 0 pwl(0 0 90.625n 0 90.725n {vdd} 112.5n {vdd} 112.6n 0)
-Vstack stack_src 0 pwl(0 0 43.75n 0 43.85n {vdd} 62.5n {vdd} 62.6n 0 93.75n 0 93.85n {vdd} 112.5n {vdd} 112.6n 0)
+Vtrack track_src 0 pwl(0 0 42.5n 0 42.6n {vdd} 61.25n {vdd} 61.35n 0 92.5n 0 92.6n {vdd} 111.25n {vdd} 111.35n 0 142.5n 0 142.6n {vdd})
+Vdecide decide_src 0 pwl(0 0 61.25n 0 61.35n {vdd} 67.5n {vdd} 67.6n 0 111.25n 0 111.35n {vdd} 117.5n {vdd} 117.6n 0)
+Vpos pos_src 0 pwl(0 0 70.625n 0 70.725n {vdd} 92.5n {vdd} 92.6n 0)
+Vneg neg_src 0 pwl(0 0 120.625n 0 120.725n {vdd} 142.5n {vdd} 142.6n 0)
+Vstack stack_src 0 pwl(0 0 73.75n 0 73.85n {vdd} 92.5n {vdd} 92.6n 0 123.75n 0 123.85n {vdd} 142.5n {vdd} 142.6n 0)
 Xdrv_track track_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
 Xdrv_decide decide_src 0 0 vdd vdd decide sky130_fd_sc_hd__buf_2
 Xdrv_pos pos_src 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
 Xdrv_neg neg_src 0 0 vdd vdd neg sky130_fd_sc_hd__buf_2
 Xdrv_stack stack_src 0 0 vdd vdd stack sky130_fd_sc_hd__buf_2
 
-* reset until 10 ns, so that every booster charges before the first track
-Vidle idle_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+* reset until 30 ns after the supply ramp, as in the stage decks, so that every booster charges before the first track
+* A vcm_switch whose boost capacitor is still charging when idle falls does not close: R1 stayed open at ss_cold with 5 ns.
+Vidle idle_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 Xdrv_idle idle_src 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
 
 * references through 10 ohm, input 0.4 V differential through 50 ohm a side
@@ -47,8 +48,8 @@ Xsar outp outn 0 sar_q sar_qb vdd 0 strongarm
 + v(xcore.xs1p.gate) v(xcore.xr1p.gate) v(xcore.xr2p.gate) v(xcore.xssp.gate) v(xcore.xdnvp.gate) v(xcore.xupvp.gate)
 
 .control
-tran 20p 120n
-meas tran vdd_level avg v(vdd) from=10n to=11n
+tran 20p 150n
+meas tran vdd_level avg v(vdd) from=40n to=41n
 
 * conduction levels
 * A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP),
@@ -63,53 +64,59 @@ let on_up = 1.3 - 0.3
 let on_ss = 0.9 + 0.3
 let on_strobe = 0.3
 
+* R1 and R2 closed before the first stack and shift, so that the gaps below are measured on closed switches
+meas tran r1_gate_before_stack find v(xcore.xr1p.gate) at=73n
+meas tran r2_gate_before_shift find v(xcore.xr2p.gate) at=70n
+echo "r1_gate_before_stack_v = $&r1_gate_before_stack"
+echo "r2_gate_before_shift_v = $&r2_gate_before_shift"
+
 * track against the strobe
-meas tran t_s1_off when v(xcore.xs1p.gate)=$&on_s1 fall=1 from=30n
-meas tran t_strobe_on when v(strobe)=$&on_strobe rise=1 from=30n
+meas tran t_s1_off when v(xcore.xs1p.gate)=$&on_s1 fall=1 from=60n
+meas tran t_strobe_on when v(strobe)=$&on_strobe rise=1 from=60n
 let gap_trk_strobe_ps = (t_strobe_on - t_s1_off)*1e12
 
 * track, then R2, against the down shift of pos
-meas tran t_p0_off when v(trk)=$&on_p0 fall=1 from=30n
-meas tran t_r2_off_pos when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=38n
-meas tran t_dnv_on when v(xcore.xdnvp.gate)=$&on_vcm rise=1 from=38n
-meas tran t_dn_on when v(dpos)=$&on_dn rise=1 from=38n
+meas tran t_p0_off when v(trk)=$&on_p0 fall=1 from=60n
+meas tran t_r2_off_pos when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=68n
+meas tran t_dnv_on when v(xcore.xdnvp.gate)=$&on_vcm rise=1 from=68n
+meas tran t_dn_on when v(dpos)=$&on_dn rise=1 from=68n
 let t_down_on = min(t_dnv_on, t_dn_on)
 let gap_trk_pos_ps = (t_down_on - t_p0_off)*1e12
 let gap_ref2_pos_ps = (t_down_on - t_r2_off_pos)*1e12
 
 * R1 against SS, at stack and at the end of hold
-meas tran t_r1_off_pos when v(xcore.xr1p.gate)=$&on_vcm fall=1 from=43n
-meas tran t_ss_on_pos when v(xcore.xssp.gate)=$&on_ss rise=1 from=43n
-meas tran t_ss_off_pos when v(xcore.xssp.gate)=$&on_ss fall=1 from=62n
-meas tran t_r1_on_pos when v(xcore.xr1p.gate)=$&on_vcm rise=1 from=62n
+meas tran t_r1_off_pos when v(xcore.xr1p.gate)=$&on_vcm fall=1 from=73n
+meas tran t_ss_on_pos when v(xcore.xssp.gate)=$&on_ss rise=1 from=73n
+meas tran t_ss_off_pos when v(xcore.xssp.gate)=$&on_ss fall=1 from=92n
+meas tran t_r1_on_pos when v(xcore.xr1p.gate)=$&on_vcm rise=1 from=92n
 let gap_ref1_ser_ps = (t_ss_on_pos - t_r1_off_pos)*1e12
 let gap_ser_ref1_ps = (t_r1_on_pos - t_ss_off_pos)*1e12
 
 * the down shift against R2 at the end of hold
-meas tran t_dnv_off when v(xcore.xdnvp.gate)=$&on_vcm fall=1 from=62n
-meas tran t_dn_off when v(dpos)=$&on_dn fall=1 from=62n
-meas tran t_r2_on_pos when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=62n
+meas tran t_dnv_off when v(xcore.xdnvp.gate)=$&on_vcm fall=1 from=92n
+meas tran t_dn_off when v(dpos)=$&on_dn fall=1 from=92n
+meas tran t_r2_on_pos when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=92n
 let t_down_off = max(t_dnv_off, t_dn_off)
 let gap_pos_ref2_ps = (t_r2_on_pos - t_down_off)*1e12
 
 * the down shift against the next track, where P0 and P1 close again
-meas tran t_p0_on_pos when v(trk)=$&on_p0 rise=1 from=62n
+meas tran t_p0_on_pos when v(trk)=$&on_p0 rise=1 from=92n
 let gap_pos_trk_ps = (t_p0_on_pos - t_down_off)*1e12
 
 * R2 against the up shift of neg, and back
-meas tran t_r2_off_neg when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=88n
-meas tran t_upv_on when v(xcore.xupvp.gate)=$&on_vcm rise=1 from=88n
-meas tran t_up_on when v(dnegb)=$&on_up fall=1 from=88n
+meas tran t_r2_off_neg when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=118n
+meas tran t_upv_on when v(xcore.xupvp.gate)=$&on_vcm rise=1 from=118n
+meas tran t_up_on when v(dnegb)=$&on_up fall=1 from=118n
 let t_upward_on = min(t_upv_on, t_up_on)
 let gap_ref2_neg_ps = (t_upward_on - t_r2_off_neg)*1e12
-meas tran t_p0_off_neg when v(trk)=$&on_p0 fall=1 from=80n
+meas tran t_p0_off_neg when v(trk)=$&on_p0 fall=1 from=110n
 let gap_trk_neg_ps = (t_upward_on - t_p0_off_neg)*1e12
-meas tran t_upv_off when v(xcore.xupvp.gate)=$&on_vcm fall=1 from=112n
-meas tran t_up_off when v(dnegb)=$&on_up rise=1 from=112n
-meas tran t_r2_on_neg when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=112n
+meas tran t_upv_off when v(xcore.xupvp.gate)=$&on_vcm fall=1 from=142n
+meas tran t_up_off when v(dnegb)=$&on_up rise=1 from=142n
+meas tran t_r2_on_neg when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=142n
 let t_upward_off = max(t_upv_off, t_up_off)
 let gap_neg_ref2_ps = (t_r2_on_neg - t_upward_off)*1e12
-meas tran t_p0_on_neg when v(trk)=$&on_p0 rise=1 from=112n
+meas tran t_p0_on_neg when v(trk)=$&on_p0 rise=1 from=142n
 let gap_neg_trk_ps = (t_p0_on_neg - t_upward_off)*1e12
 
 echo "gap_trk_strobe_ps = $&gap_trk_strobe_ps"
@@ -142,12 +149,12 @@ echo "gap_min_ps = $&gap_min_ps"
 echo "gap_max_ps = $&gap_max_ps"
 
 * SS conducting after the stack input crosses its midpoint
-let ss_on_ns = (t_ss_on_pos - 43.8n)*1e9
+let ss_on_ns = (t_ss_on_pos - 73.8n)*1e9
 echo "ss_on_ns = $&ss_on_ns"
 
 * dpos and dneg never high together
 let both = (v(dpos) + v(dneg) - abs(v(dpos) - v(dneg)))/2
-meas tran both_high max both from=10n
+meas tran both_high max both from=40n
 let both_high_mv = both_high*1000
 echo "both_high_mv = $&both_high_mv"
 .endc

@@ -23,8 +23,8 @@ VSS vss 0 0
 VCLK clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2 - 100p} {period})
 XCLK clksrc vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* reset, released in the middle of the third period; idle falls at the next edge and period 0 starts one later
-VRST rstsrc 0 pwl(0 0 {1.05n + 2.5*period - 50p} 0 {1.05n + 2.5*period + 50p} {vdd})
+* reset, released in the middle of the fourth period; the edge that clears idle starts period 0
+VRST rstsrc 0 pwl(0 0 {1.05n + 3.5*period - 50p} 0 {1.05n + 3.5*period + 50p} {vdd})
 XRST rstsrc vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * comparator decision, toggled once a conversion

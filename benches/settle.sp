@@ -10,13 +10,16 @@ kavos settle: small, mid and full-scale steps, and 50 mV shifted the wrong way
 
 * KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
 .option klu
+* 1 Tohm from every node to ground, at most 2 pA: without it ss_cold and ff_hot took two and four and a half times
+* the Newton iterations of tt, as where a node is set by leakage alone; it moved S by at most 0.005 mV (doc/cpu.md)
+.option rshunt=1e12
 
 * timing: reset leaves between clock edges, conversion k starts at t0 + k tc
 .param t0 = 44.75n tc = 50n
 
 * supply ramp and reset
 Vsupply vdd 0 PWL(0 0 10n {vdd})
-Vrst rst_source 0 PWL(0 0 34.65n 0 34.75n {vdd})
+Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
 
 * force the direction against the input in the last two conversions
 Vcal cal_source 0 PWL(0 0 {t0+6*tc+0.5n} 0 {t0+6*tc+0.6n} {vdd})

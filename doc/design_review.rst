@@ -138,16 +138,24 @@ The first runs of the stage on the extracted core, and the gaps measured at the 
    * - At the end of hold the same clock edge raises track and drops pos or neg. Measured at the switch gates, P0 closed 39 ps before the down shift opened at tt, joining VCM to VFS/2 through CX's switches.
      - breaks the break-before-make plan, and wastes reference charge every conversion
      - The track enable also waits for dposb and dnegb, the shift drivers' rail-level outputs.
-     - ``gaps`` at tt, ss_cold and ff_hot: 309, 509 and 235 ps
+     - ``gaps`` at tt, ss_cold and ff_hot: 253, 361 and 208 ps (pos), 270, 415 and 206 ps (neg)
    * - With the sampler's boosted gate still high after trk falls, the strobe started 112 ps after S1 opened at ff_hot.
      - breaks the 150 ps plan
-     - One buffer delays the strobe enable.
-     - ``gaps`` at ff_hot: 158 ps
-   * - The boosters of the vcm_switch cells lift their gates slowly at ss_cold, so six gaps reach 509 to 1300 ps against the planned 500 ps.
-     - none of the rows; R1 and R2 close into an 18.75 ns track phase
-     - Not made yet. It stays on ``signoff/pending`` as ``gaps_bench``.
-     - ``gaps`` at ss_cold
+     - Two buffers delay the strobe enable (one was enough until the trk enable was made stronger).
+     - ``gaps`` at ff_hot: 169 ps
+   * - Six gaps reached 509 to 1300 ps at ss_cold against the planned 500 ps. The complement enables of R1 and R2 were OR gates that rose up to 800 ps after their AND, so each vcm_switch's gate pull-down fought its booster at turn-on, and R2 closed five gate stages after pos fell.
+     - none of the rows; R1 and R2 close into an 18.75 ns track phase; the fight drained boost charge every conversion
+     - Every complement enable is a NAND of its AND's inputs, and R2 closes on a NOR of pos and neg with idle and the shift drivers' outputs (doc/notes/phase_enable_complements.md).
+     - ``gaps`` at ss_cold and ff_hot: every gap within 155 to 489 ps
+   * - With the NAND complements, a vcm_switch whose boost capacitor had charged for only 5 ns after the supply ramp did not close at ss_cold.
+     - a reset shorter than the boosters' charge time leaves R1 open in the first conversion
+     - The README asks for rst_n low for 30 ns once the supply is up, as every stage deck does; the gaps bench holds idle as long and prints the R1 and R2 gates before the first stack and shift.
+     - ``gaps`` at ss_cold: R1 gate 2.45 V before the first stack
+   * - After the Johnson counter and the NAND enables, sfdr at ff_hot ran into its 45-minute time-out with eight runs at once. At 85 C, and at -40 C, a timepoint took two to four and a half times the Newton iterations of tt, with about as many timepoints.
+     - the worst-corner SFDR row cannot be measured
+     - Every stage deck sets ``rshunt=1e12`` (1 Tohm from every node to ground), which moved S by at most 0.005 mV (doc/cpu.md).
+     - ``sfdr`` at ff_hot: 708 s of CPU, eight runs at once
    * - On the extracted core the stage drew 0.514 mW at tt against the 0.5 mW row: 305 uW in the core's boosters, which charge their gate and pg nodes with the drawn wiring every conversion, 120 uW in the phase drivers, 84 uW in the sequencer and 3 uW in the sign comparator.
      - breaks power
-     - The sequencer is synthesized to single-drive cells, and the track gating removed the end-of-hold short. The stage draws 0.489 mW at tt.
+     - The sequencer is synthesized to single-drive cells, and the track gating removed the end-of-hold short: 0.489 mW at tt. The NAND complement enables then ended the fight between each vcm_switch's pull-down and its booster at turn-on, and the Johnson counter moves one flip-flop an edge: 0.454 mW at tt.
      - ``sfdr`` at tt prints ``power_mw``

@@ -16,19 +16,17 @@ module sequencer (
     output logic sign
 );
 
-    logic [2:0] period;
-    logic [2:0] next_period;
-    logic       late;
+    // Johnson count of the eight periods, one bit moving at each edge
+    //   period  0    1    2    3    4    5    6    7
+    //   step    0000 0001 0011 0111 1111 1110 1100 1000
+    logic [3:0] step;
     logic       pos_armed;
     logic       neg_armed;
     logic       decision;
 
-    assign next_period = period + 3'd1;
-    assign decision    = cal_en ? cal_sign : sign_in;
+    assign decision = cal_en ? cal_sign : sign_in;
 
     // Leave reset on the first clock edge after rst_n rises
-    // Every register below is also cleared without a clock, and held by idle
-    // through that edge, so only this flop sees rst_n released near an edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             idle <= 1'b1;
@@ -36,32 +34,24 @@ module sequencer (
             idle <= 1'b0;
     end
 
-    // Count periods and register every step output
-    // The counter rests at 7 in reset, so the edge after idle falls starts period 0.
+    // Count periods, held in period 0 while idle
+    // The edge that clears idle starts period 0, and step moves from the next one.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            period <= 3'd7;
-            track  <= 1'b0;
-            decide <= 1'b0;
-            late   <= 1'b0;
-            stack  <= 1'b0;
-            ready  <= 1'b0;
-        end else if (idle) begin
-            period <= 3'd7;
-            track  <= 1'b0;
-            decide <= 1'b0;
-            late   <= 1'b0;
-            stack  <= 1'b0;
-            ready  <= 1'b0;
-        end else begin
-            period <= next_period;
-            track  <= next_period <= 3'd2;
-            decide <= next_period == 3'd3;
-            late   <= next_period[2];
-            stack  <= next_period >= 3'd5;
-            ready  <= next_period >= 3'd6;
-        end
+        if (!rst_n)
+            step <= 4'b0000;
+        else if (idle)
+            step <= 4'b0000;
+        else
+            step <= {step[2:0], ~step[3]};
     end
+
+    // Decode the steps
+    // One bit of step moves at each edge, so no output glitches. Only track needs idle,
+    // because every other step decodes to low in the reset state.
+    assign track  = ~(step[2] | step[3] | idle);
+    assign decide = step[2] & ~step[3];
+    assign stack  = step[3] & ~step[0];
+    assign ready  = step[3] & ~step[1];
 
     // Sample the decision at the edge that ends decide
     always_ff @(posedge clk or negedge rst_n) begin
@@ -74,12 +64,12 @@ module sequencer (
     end
 
     // Arm the shift direction half a period later
-    // Cleared in periods 0 to 3 and held after period 4, so pos and neg fall only with late.
+    // Cleared in periods 0 to 3 and held after period 4, so pos and neg fall only with step[3].
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pos_armed <= 1'b0;
             neg_armed <= 1'b0;
-        end else if (!late) begin
+        end else if (!step[3]) begin
             pos_armed <= 1'b0;
             neg_armed <= 1'b0;
         end else if (!stack) begin
@@ -88,8 +78,8 @@ module sequencer (
         end
     end
 
-    // Gate with late so only one AND input moves at each edge
-    assign pos = late & pos_armed;
-    assign neg = late & neg_armed;
+    // Gate with step[3] so only one AND input moves at each edge
+    assign pos = step[3] & pos_armed;
+    assign neg = step[3] & neg_armed;
 
 endmodule

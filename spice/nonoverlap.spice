@@ -2,30 +2,35 @@
 .subckt nonoverlap idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
 
 * enables
-* Each and/or pair gives a true and a complement enable with matched delay, so every output has two inverter stages after it.
+* Each pair gives a true and a complement enable from the same inputs, and every output has two inverter stages after it.
 * Track closes P1 and P0 only after dpos and dneg have opened, so CX never joins VCM to VFS/2 at the end of hold.
-Xen_trk strobe track dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_2
+Xen_trk strobe track dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_4
 Xen_trkb strobe shifting track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or3b_1
 Xen_shifting dposb dnegb vss vss vdd vdd shifting sky130_fd_sc_hd__nand2_1
 Xen_strobe trk decide vss vss vdd vdd strobe_early sky130_fd_sc_hd__and2b_1
-* The booster holds the sampler's gate up after trk falls, so delay the strobe by a buffer: 112 ps of gap at ff_hot without it.
-Xdly_strobe strobe_early vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
+* The booster holds the sampler's gate up after trk falls, so delay the strobe by two buffers: 112 ps of gap at ff_hot
+* without them, and 127 ps with one once the trk enable was made strong enough for the end-of-hold gaps at ss_cold.
+Xdly_strobe strobe_early vss vss vdd vdd strobe_mid sky130_fd_sc_hd__buf_1
+Xdly_strobe2 strobe_mid vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
 Xen_ser ref1 stack vss vss vdd vdd ser_en sky130_fd_sc_hd__and2b_1
-Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__or2b_1
+Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__nand2b_1
 Xen_ref1 stack serb idleb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and3b_1
-Xen_ref1b stack idle serb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__or3b_1
+* The complements of ser, ref1, ref2, dpos and dneg are NANDs of their AND's inputs: an OR, whose output rises through
+* series pfets, rose up to 744 ps after its AND at ss_cold, and the gate pull-down of R1 and R2 fought the booster at turn-on.
+Xen_ref1b stack serb idleb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__nand3b_1
 Xen_dpos ref2 pos vss vss vdd vdd dpos_en sky130_fd_sc_hd__and2b_2
-Xen_dposb ref2 pos vss vss vdd vdd dposb_en sky130_fd_sc_hd__or2b_2
+Xen_dposb ref2 pos vss vss vdd vdd dposb_en sky130_fd_sc_hd__nand2b_2
 Xen_dneg ref2 neg vss vss vdd vdd dneg_en sky130_fd_sc_hd__and2b_2
-Xen_dnegb ref2 neg vss vss vdd vdd dnegb_en sky130_fd_sc_hd__or2b_2
-Xen_ref2 pos_idle neg_idle dposb dnegb vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4bb_2
-Xen_ref2b pos_idle neg_idle dposb dnegb vss vss vdd vdd ref2b_en sky130_fd_sc_hd__or4bb_2
+Xen_dnegb ref2 neg vss vss vdd vdd dnegb_en sky130_fd_sc_hd__nand2b_2
+* R2 closes when neither shift is asked for and both shift drivers have opened. One NOR of pos and neg
+* takes both directions alike; the OR of pos with idle ahead of a four-input AND with inverted inputs cost
+* 644 ps at ss_cold from the fall of pos, and held R2 570 ps after the shift at the end of hold.
+Xen_noshift pos neg vss vss vdd vdd noshift sky130_fd_sc_hd__nor2_1
+Xen_ref2 noshift idleb dposb dnegb vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4_1
+Xen_ref2b noshift idleb dposb dnegb vss vss vdd vdd ref2b_en sky130_fd_sc_hd__nand4_1
 * reset
 * Hold R1 and R2 open while idle, because a vcm_switch booster charges only while its switch is open.
-* pos and neg take the OR in both ref2 enables alike, so the shift delay stays equal in both directions.
 Xidle_inv idle vss vss vdd vdd idleb sky130_fd_sc_hd__inv_1
-Xen_pos_idle pos idle vss vss vdd vdd pos_idle sky130_fd_sc_hd__or2_1
-Xen_neg_idle neg idle vss vss vdd vdd neg_idle sky130_fd_sc_hd__or2_1
 * trk driver
 XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74

@@ -21,21 +21,21 @@ The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_0
 
 ## Results
 
-Every figure below is from `signoff sim signoff/kavos.toml BENCH` runs of 2026-12-23 on the extracted core, at the three corners of the locked limits, after the last change to the sequencer and phase generator, unless the row says otherwise. The sfdr run also ran the five mismatch samples at tt. The whole sign-off of CI prints the same rows again.
+Every figure below is from one `signoff sim signoff/kavos.toml sfdr function transfer swing settle -j 8` run of 2026-12-23 on the extracted core, at the three corners of the locked limits, after the last change to the sequencer, the phase generator and the decks, unless the row says otherwise. The sfdr run also ran the five mismatch samples at tt. The whole sign-off of CI prints the same rows again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (good conversions) | at least 16 | 16 | 16 | 16 | extracted | met |
-| gain (each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.876 | 1.854, 1.855 | extracted | met |
+| gain (each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.877 | 1.854, 1.855 | extracted | met |
 | shift_v (transfer) | printed | 0.633 V | 0.648 V | 0.617 V | extracted | |
-| settling (ss_cold) | at most 1 mV | | 0.213 mV, tau 0.311 ns | | extracted | met |
-| snr (85 C, estimate from .noise and kT/C) | at least 70 dB | 75.17 dB | 75.04 dB | 75.07 dB | extracted, run before the sequencer change, which the noise bench does not hold | met |
+| settling (ss_cold) | at most 1 mV | | 0.228 mV, tau 0.316 ns | | extracted | met |
+| snr (85 C, estimate from .noise and kT/C) | at least 70 dB | 75.17 dB | 75.04 dB | 75.07 dB | extracted, run before the sequencer and phase generator changes, which the noise bench does not hold | met |
 | offset_sigma (40 samples, tt) | at most 12 mV | 5.06 mV | | | schematic, whole run of 2026-12-22; the strongarm has not changed | met |
-| node_range (margin) | at least 0 V | 0.119 V | 0.134 V | 0.096 V | extracted | met |
-| sfdr | at least 62 dB | 75.6 dB | 73.4 dB | 79.9 dB | extracted | met |
-| sfdr_mismatch (5 samples at tt) | at least 62 dB | 77.5 to 79.7 dB | | | extracted | met |
-| sfdr_typical (stretch) | at least 68 dB | 75.6 dB | | | extracted | met |
-| power (tt) | at most 0.5 mW | 0.489 mW | | | extracted | met |
+| node_range (margin) | at least 0 V | 0.116 V | 0.129 V | 0.093 V | extracted | met |
+| sfdr | at least 62 dB | 83.1 dB | 77.2 dB | 80.3 dB | extracted | met |
+| sfdr_mismatch (5 samples at tt) | at least 62 dB | 78.2 to 84.7 dB | | | extracted | met |
+| sfdr_typical (stretch) | at least 68 dB | 83.1 dB | | | extracted | met |
+| power (tt) | at most 0.5 mW | 0.454 mW | | | extracted | met |
 | core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866 | 1.876 | 1.855 | extracted | met |
 | core_area | stretch | 80,392 um2 | | | layout | printed |
 
@@ -67,7 +67,7 @@ make test
 | outp, outn | out | residue r = voutp - voutn, held from period 5 to the end of period 7 |
 | vcm, vhalf | in | VCM = 0.9 V and VFS/2 = 0.4 V from the bench |
 | clk | in | 160 MHz, eight periods a conversion |
-| rst_n | in | reset, asserted without a clock; period 0 begins on the second clock edge after rst_n rises |
+| rst_n | in | reset, asserted without a clock; hold it low for at least 30 ns once the supply is up, so that every booster charges; period 0 begins on the first clock edge after rst_n rises |
 | cal_en, cal_sign | in | replace the comparator's decision by cal_sign |
 | sign | out | D1, high when vd > 0 |
 | ready | out | high in hold, periods 6 and 7 |

@@ -16,30 +16,30 @@ The offset bench of the whole sign-off run drew 40 fixed-seed mismatch samples a
 
 ## nonoverlap
 
-The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. Runs: `signoff sim signoff/kavos.toml gaps --corner CORNER --schematic` of 2026-12-23, with the strobe delayed by one buffer and track gated by dposb and dnegb.
+The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. It ramps the supply over 10 ns and holds idle 30 ns more, as the stage decks do, and prints the gates of R1 and R2 before the first stack and shift, so that every gap is taken on a switch that had closed. Runs: `signoff sim signoff/kavos.toml gaps --corner CORNER --schematic` of 2026-12-23, after the complements of the phase enables were made NANDs of the same inputs (doc/notes/phase_enable_complements.md).
 
 | Gap (ps) | tt | ss_cold | ff_hot | Plan |
 |---|---|---|---|---|
-| S1 off to strobe on | 250 | 439 | 158 | 150 to 500 |
-| R2 off to the down shift on (pos) | 277 | 490 | 195 | 150 to 500 |
-| down shift off to R2 on (pos) | 640 | 1300 | 397 | 150 to 500 |
-| down shift off to P0 on, end of hold (pos) | 309 | 509 | 235 | 150 to 500 |
-| R2 off to the up shift on (neg) | 391 | 721 | 255 | 150 to 500 |
-| up shift off to R2 on (neg) | 603 | 1250 | 366 | 150 to 500 |
-| up shift off to P0 on, end of hold (neg) | 309 | 509 | 235 | 150 to 500 |
-| R1 off to SS on | 309 | 538 | 215 | 150 to 500 |
-| SS off to R1 on | 360 | 693 | 235 | 150 to 500 |
+| S1 off to strobe on | 236 | 418 | 169 | 150 to 500 |
+| R2 off to the down shift on (pos) | 231 | 387 | 164 | 150 to 500 |
+| down shift off to R2 on (pos) | 288 | 442 | 230 | 150 to 500 |
+| down shift off to P0 on, end of hold (pos) | 253 | 361 | 208 | 150 to 500 |
+| R2 off to the up shift on (neg) | 227 | 369 | 155 | 150 to 500 |
+| up shift off to R2 on (neg) | 300 | 480 | 228 | 150 to 500 |
+| up shift off to P0 on, end of hold (neg) | 270 | 415 | 206 | 150 to 500 |
+| R1 off to SS on | 297 | 489 | 212 | 150 to 500 |
+| SS off to R1 on | 269 | 442 | 205 | 150 to 500 |
 
-Every gap keeps at least 150 ps at ff_hot. Before the strobe buffer, S1 off to strobe on was 112 ps at ff_hot, and before track waited for dposb and dnegb, P0 closed 39 ps before the down shift opened at tt (see doc/notes/track_against_shift.md). At ss_cold six gaps exceed the planned 500 ps, most of all where a vcm_switch closes (R2 at the end of hold, 1.3 ns), because its booster lifts the gate slowly at 1.62 V and -40 C. No spec row depends on these gaps directly: R2 and R1 close into an 18.75 ns track phase, and settling at ss_cold is met with SS closing 538 ps after R1 opens. They stay on signoff/pending as `gaps_bench`. dpos and dneg are never high together (7 to 9 mV is the edge of one crossing the other's low level).
+Every gap lies within the plan at its corner: at least 155 ps at ff_hot and at most 489 ps at ss_cold. R1 and R2 gates stood at 2.45 V (ss_cold), 2.61 V (tt) and 2.76 V (ff_hot) before the first stack and shift. SS conducts 0.96 ns after the stack input crosses its midpoint at ss_cold. dpos and dneg are never high together (8 to 14 mV is the edge of one crossing the other's low level). Before this change six gaps at ss_cold reached 509 to 1300 ps, because the complement enables of R1 and R2 came from OR gates that rose late, so the gate pull-down of each vcm_switch fought its booster at turn-on.
 
 ## Sequencer and phase generator race
 
-The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the sequencer synthesized to single-drive cells and track gated by dposb and dnegb.
+The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the Johnson-counter sequencer synthesized to single-drive cells and the NAND complement enables of doc/notes/phase_enable_complements.md.
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
 | bad conversions | 0 of 41 | 0 of 41 |
-| worst delay from the falling clock edge of shift to dpos or dneg | 1724 ps | 804 ps |
-| conversions whose register took the new decision | 1 of 41 | 6 of 41 |
+| worst delay from the falling clock edge of shift to dpos or dneg | 1632 ps | 773 ps |
+| conversions whose register took the new decision | 0 of 41 | 6 of 41 |
 
 The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).

@@ -4,9 +4,9 @@ Each bench runs as one single-thread ngspice process, and every stage deck print
 
 ## Where the time goes
 
-A stage deck holds about 990 MOSFETs at drive 2: 576 in the synthesized sequencer, 182 in the phase generator, 148 in the core and 27 in each strongarm. ngspice evaluates every device at every Newton iteration, and that load is 72 to 77 % of the analysis time, so the cost of an iteration follows the device count and the logic carries more than half of every run. The timestep is set by edges: every 100 ps edge costs about 14 timepoints, and the whole stage, the logic alone and the core alone need nearly the same grid (7735, 7548 and 6624 accepted timepoints in 400 ns at tt). These figures come from copies of the sfdr deck with `rusage all` at every clock period, run by hand with one thread on 2026-12-23 on the schematic core. The scripts of that study were not committed.
+A stage deck now holds about 760 MOSFETs: 338 in the synthesized sequencer (a Johnson counter, 35 cells), 196 in the phase generator, 148 in the core and 27 in each strongarm. ngspice evaluates every device at every Newton iteration, and that load is 72 to 77 % of the analysis time, so the cost of an iteration follows the device count. The timestep is set by edges: every 100 ps edge costs about 14 timepoints, and the whole stage, the logic alone and the core alone need nearly the same grid (7735, 7548 and 6624 accepted timepoints in 400 ns at tt). Those figures come from copies of the sfdr deck with `rusage all` at every clock period, run by hand with one thread on 2026-12-23 with the earlier binary-counter sequencer at drive 2 (990 MOSFETs). The scripts of that study were not committed. An sfdr run holds about 915 timepoints a conversion at tt and 960 at ss_cold, the same in every conversion (counted from the rows of waves.txt of the runs below).
 
-At ss_cold a timepoint took 9.7 Newton iterations against 4.2 at tt when the deck started at full supply, and the three decide periods that held about 700 timepoints each were at vd = -0.30, -0.18 and -0.43 V, none near zero. A decide period at vd = 0, forced through cal_en, holds as many timepoints as any other.
+The corners differed in Newton iterations, not in timepoints. Copies of the sfdr deck of the signoff run folders, run by hand with signoff's own .spiceinit (without `norefvalue`) and `rusage all`, gave for the first 150 ns 12,759 iterations over 3069 timepoints at tt and 54,922 over 3839 at ff_hot (216 s against 57 s). The same deck at ff and 27 C took 12,701 iterations, at ff, 1.8 V and 85 C 55,171, at tt models with 1.98 V and 85 C 45,842, and at ff_hot without the next stage's comparator 57,728, so temperature, not the supply or one block, set it. With `.option rshunt=1e12`, 1 Tohm from every node to ground, ff_hot took 11,913 iterations and tt 12,551, which points at nodes that leakage alone sets (the nodes were not identified). At ss_cold, over 350 ns, it halved the iterations as well (69,034 to 34,710).
 
 ## Cuts
 
@@ -14,8 +14,12 @@ At ss_cold a timepoint took 9.7 Newton iterations against 4.2 at tt when the dec
 |---|---|---|
 | Every stage deck ramps its supply from 0 V | sfdr at ss_cold, 2 us: 1687 s to 701 s of CPU (579,668 to 260,384 Newton iterations); no change at tt | residues from the third conversion on moved by at most 0.024 mV at tt and 0.010 mV at ss_cold; the first conversion is the one that the reset fix mends |
 | Sequencer synthesized to single-drive cells | gates alone at drive 1: 1.19 times faster at tt, 1.35 at ss_cold; every cell at drive 1: 1.27 and 1.46 times | the sample instant moves by up to 26 ps, so the sine residues move; G and S are measured in the same run, and the rows were run again after the change |
+| Sequencer counts its periods with a Johnson counter (one flip-flop moves at each edge) and decodes the phases from it: 44 cells and 514 MOSFETs to 35 cells and 338 | function at tt, the old and the new sequencer run at the same time on the same machine: 351 s to 258 s | fit_gain 1.8659 to 1.8661, fit_shift_v 0.63301 to 0.63303 V |
+| `.option rshunt=1e12` in every stage deck | 350 ns of the sfdr deck: ff_hot 357 s to 115 s (118,667 to 30,328 iterations), ss_cold 223 s to 125 s, tt unchanged; whole sfdr runs, eight at once: ff_hot from more than 45 minutes (timed out) to 708 s, ss_cold 1449 s to 799 s | 350 ns windows: S by 0.0003 mV at tt, 0.0045 mV at ss_cold, 0.0038 mV at ff_hot; single residues by at most 0.005, 0.049 and 0.015 mV. Whole runs: the transfer gains by at most 0.00001 and the sfdr deck's G by 0.00014 (ss_cold), error_mv 0.227859 to 0.227781 mV, power 0.454191 to 0.454185 mW, sfdr_db 82.86 to 83.12 dB at tt and 76.69 to 77.17 dB at ss_cold, and 81.17 to 78.16 dB in mismatch sample 4, whose largest spur is about 0.1 mV |
 
-Solver settings that coarsen the grid were tried on a 400 ns window at tt and rejected, because each moved a residue by more than the 0.02 mV that S needs: trtol = 20 (1.12 mV), chgtol = 1e-13 (4.57 mV), tmax = 1 ns (0.076 mV), gear (0.106 mV), vntol = 1e-5 (0.121 mV) and bypass (0.121 mV). abstol = 1e-10, itl4 = 30 and running without KLU gave no gain.
+The rows of sfdr near 80 dB rest on spurs of about 0.1 mV, where two numerically equivalent runs differ by a few hundredths of a millivolt in single residues, so they move by up to 3 dB between such runs. The rows' limit is 62 dB and the architecture's budget 65 to 70 dB.
+
+Solver settings that coarsen the grid were tried on a 400 ns window at tt and rejected, because each moved a residue by more than the 0.02 mV that S needs: trtol = 20 (1.12 mV), chgtol = 1e-13 (4.57 mV), tmax = 1 ns (0.076 mV), gear (0.106 mV), vntol = 1e-5 (0.121 mV) and bypass (0.121 mV). abstol = 1e-10, itl4 = 30 and running without KLU gave no gain. reltol = 1e-3 took 77 s against 139 s for 350 ns at tt and moved S by 0.970 mV (copies of the sfdr deck run by hand on 2026-12-23), so it was rejected too.
 
 ## Tolerance of the sfdr deck
 
@@ -26,21 +30,21 @@ S must move by less than 0.02 mV when reltol is tightened tenfold. The sfdr deck
 | tt | 633.3899 mV | 633.3944 mV | 0.0045 mV | 160, 395 |
 | ff_hot | 616.7010 mV | 616.7091 mV | 0.0081 mV | 248, 509 |
 
-S at 1e-4 equals the S of the whole sfdr run at the same corner to the last printed digit, so reltol = 1e-4 stays.
+S at 1e-4 equals the S of the whole sfdr run at the same corner to the last printed digit, so reltol = 1e-4 stays. This pair was not run again after the Johnson counter, the NAND phase enables and rshunt; the rshunt comparison above gives the same size of difference (at most 0.0045 mV).
 
 ## Whole runs
 
-These are the analysis CPU seconds of the runs of `signoff sim signoff/kavos.toml sfdr -j 4` and `signoff sim signoff/kavos.toml function transfer swing settle -j 3` of 2026-12-23 on the extracted core, after the last change to the sequencer, read with `python3 scripts/cpu_table.py --runs FOLDER`.
+These are the analysis CPU seconds of the eighteen runs of one `signoff sim signoff/kavos.toml sfdr function transfer swing settle -j 8` of 2026-12-23 on the extracted core, eight at once on 8 cores, after the last change to the sequencer, the phase generator and the decks, read with `python3 scripts/cpu_table.py --runs FOLDER`. It took 18.5 minutes of wall time.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| sfdr | 554 | 930 | 1400 | 552, 511, 1229, 1165, 530 |
-| function | 238 | 267 | 215 | |
-| transfer | 223 | 229 | 229 | |
-| settle | | 126 | | |
-| swing | 64 | 63 | 61 | |
+| sfdr | 752 | 799 | 708 | 775, 755, 800, 809, 786 |
+| function | 273 | 282 | 264 | |
+| transfer | 323 | 353 | 313 | |
+| settle | | 201 | | |
+| swing | 104 | 110 | 92 | |
 
-The eight sfdr runs took 115 CPU-minutes and 35 minutes of wall time with four at once, and the ten short runs 29 CPU-minutes. Why ff_hot and two of the mismatch samples take twice as long as tt was not found. The sfdr bench's time-out is 45 minutes, because ff_hot took 23 minutes of CPU while seven other runs shared the machine.
+The eight sfdr runs took 103 CPU-minutes and the ten short runs 39. The same command before rshunt (and with the Johnson counter and NAND enables) took 831, 1449 and more than 2600 s for sfdr at tt, ss_cold and ff_hot, where ff_hot ran into the bench's 45-minute time-out.
 
 ## The whole run of CI
 

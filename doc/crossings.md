@@ -14,15 +14,16 @@ The three corners of the sign-off hold process, supply and temperature together.
 
 ## Results
 
-Run: `signoff run crossings/kavos.toml -j 3` of 2026-12-23, schematic, 12 minutes. That run ended in SIGNOFF FAIL for two reasons outside its rows. The file then carried the stage's name, so signoff asked it to include the stage's locked limits, and the stage's pending rows applied to it and had nothing under them. The file has since been renamed `crossings/crossings.toml`. Every row below was met.
+Run: `make crossings` (`signoff run crossings/crossings.toml`) of 2026-12-23, schematic, after the Johnson-counter sequencer, the NAND complement enables of the phase generator and `rshunt` in the stage decks; it ended in SIGNOFF PASS with 6 of 6 rows met, 354 s for the spec check. An earlier run of the same file on 2026-12-23, before those changes, also met every row (least gap 414.6, 233.4, 384.8, 288.3 and 263.1 ps, in the order of the table).
 
 | Row | Limit | ss_cold_low_rc | ff_hot_low_vdd_high_rc | sf_cold_low_vdd | fs_cold_low_vdd | ss_hot_high_vdd |
 |---|---|---|---|---|---|---|
-| vcm_switch resistance at 0.9 V (vcm_ron) | at most 1000 ohm | 116.8 | 136.5 | 91.2 | 103.4 | 129.2 |
+| vcm_switch resistance at 0.9 V (vcm_ron) | at most 1000 ohm | 116.8 | 136.5 | 91.1 | 103.4 | 129.2 |
 | least boosted sampler drive (bootstrap) | at least 1.2 V | 1.488 | 1.511 | 1.503 | 1.501 | 1.838 |
-| least gap at the switch gates (gaps) | at least 150 ps | 414.6 | 233.4 | 384.8 | 288.3 | 263.1 |
+| least gap at the switch gates (gaps) | at least 150 ps | 360.6 | 211.5 | 278.3 | 246.9 | 231.6 |
+| largest gap at the switch gates (gaps, printed) | plan: at most 500 ps at the slow corner | 492.4 | 322.5 | 464.8 | 386.2 | 308.4 |
 | strongarm resolves 1 mV (offset) | at most 2 ns | 0.958 | 0.462 | 0.921 | 0.775 | 0.471 |
 | core gain, each half (core) | 1.80 to 2.00 V/V | 1.942 | 1.952 | 1.951 | 1.945 | 1.945 |
 | good conversions (function) | at least 16 | 16 | 16 | 16 | 16 | 16 |
 
-No block stopped working or missed a row at a crossing, so no crossing was added to the sign-off.
+No block stopped working or missed a row at a crossing, so no crossing was added to the sign-off. The largest gap is printed by the gaps bench and is not a row of the file; R1's gate stood at 2.43 to 2.78 V before the first stack at every crossing.

@@ -22,12 +22,15 @@ R1 at its stack, after which every booster is charged.
 
 The sequencer has an output idle, set without a clock while rst_n is low and
 cleared on the first clock edge after rst_n rises. Every register of the
-sequencer is also cleared without a clock and held through that edge, so
-period 0 begins on the edge after idle falls. The phase drivers keep R1 and
+sequencer is also cleared without a clock and held through that edge. Since
+the sequencer counts its periods with a Johnson counter, whose cleared state
+decodes to period 0, period 0 begins on the edge that clears idle (one edge
+earlier than with the binary counter it replaced). The phase drivers keep R1 and
 R2 open while idle is high, and every other switch is open in reset because
 its phase is low, so every booster charges before the first conversion.
 Every stage deck ramps the supply from 0 V with rst_n low and releases reset
-one period earlier than before, so the conversions keep their times. No bench
+just before the clock edge that is to start the first conversion (at 41 ns,
+for period 0 from 44.75 ns), so the conversions keep their times. No bench
 discards a conversion.
 
 The function bench at tt (`signoff sim signoff/kavos.toml function --corner tt`,
