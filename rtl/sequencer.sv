@@ -27,6 +27,9 @@ module sequencer (
     assign decision = cal_en ? cal_sign : sign_in;
 
     // Leave reset on the first clock edge after rst_n rises
+    // Every register below is also cleared without a clock, and held through that edge
+    // (step and sign by idle, the armed flags by step[3]), so only this flop sees rst_n
+    // released near an edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             idle <= 1'b1;

@@ -16,7 +16,7 @@ whose output rises through three or four series pfets, while the true
 enables were AND gates, whose output rises through series nfets and an
 inverter. In those 800 ps the gate pull-down of the vcm_switch (XM9, XM10,
 held on by ref2b) fought its booster (XM4), held the gate at 0.15 V and
-drained the boost capacitor from 1.62 V to 1.3 V. After that, the remaining
+pulled the boost node bt from 1.62 V down to 1.3 V. After that, the remaining
 path to R2 closing was five gate stages from the fall of pos (an OR of pos
 with idle, then a four-input AND with two inverted inputs), 644 ps at
 ss_cold.
@@ -46,7 +46,7 @@ R1 open for the whole first conversion. That bench ramped the supply over
 charged (1.1 V across it when idle fell). With ref1b falling first, XM3 let
 go of the bottom plate, XM2 lifted the whole capacitor toward the supply, and
 the pg node never fell far enough to turn XM4 on. The OR complement had hidden
-this, because XM3 held the bottom plate down while it rose late. The stage
+this, because XM3 held the bottom plate down until the late complement fell. The stage
 decks hold idle for 31 ns after a 10 ns ramp, and the gaps bench now does the
 same (30 ns) and prints the R1 and R2 gates before the first stack and shift
 (2.45 V at ss_cold). The README asks for rst_n to stay low for 30 ns once the
