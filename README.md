@@ -21,7 +21,7 @@ The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_0
 
 ## Results
 
-Every figure below is from one `signoff sim signoff/kavos.toml sfdr function transfer swing settle -j 8` run of 2026-12-23 on the extracted core, at the three corners of the locked limits, after the last change to the sequencer, the phase generator and the decks, unless the row says otherwise. The sfdr run also ran the five mismatch samples at tt. The whole sign-off of CI prints the same rows again.
+Every figure below is from one `signoff sim signoff/kavos.toml sfdr function transfer swing settle -j 8` run of 2026-12-23 on the extracted core, at the three corners of the locked limits, after the last change to the sequencer, the phase generator and the decks, unless the row says otherwise. The sfdr run also ran the five mismatch samples at tt. The whole run of CI on a clean clone (commit 214195a, 2026-12-23) printed the same figures for every row of that run, and gave the rows marked as its own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -29,15 +29,15 @@ Every figure below is from one `signoff sim signoff/kavos.toml sfdr function tra
 | gain (each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.877 | 1.854, 1.855 | extracted | met |
 | shift_v (transfer) | printed | 0.633 V | 0.648 V | 0.617 V | extracted | |
 | settling (ss_cold) | at most 1 mV | | 0.228 mV, tau 0.316 ns | | extracted | met |
-| snr (85 C, estimate from .noise and kT/C) | at least 70 dB | 75.17 dB | 75.04 dB | 75.07 dB | extracted, run before the sequencer and phase generator changes, which the noise bench does not hold | met |
-| offset_sigma (40 samples, tt) | at most 12 mV | 5.06 mV | | | schematic, whole run of 2026-12-22; the strongarm has not changed | met |
+| snr (85 C, estimate from .noise and kT/C) | at least 70 dB | 75.17 dB | 75.04 dB | 75.07 dB | extracted, whole CI run of 2026-12-23 | met |
+| offset_sigma (40 samples, tt) | at most 12 mV | 5.12 mV | | | schematic (the strongarm alone), whole CI run of 2026-12-23 | met |
 | node_range (margin) | at least 0 V | 0.116 V | 0.129 V | 0.093 V | extracted | met |
 | sfdr | at least 62 dB | 83.1 dB | 77.2 dB | 80.3 dB | extracted | met |
 | sfdr_mismatch (5 samples at tt) | at least 62 dB | 78.2 to 84.7 dB | | | extracted | met |
 | sfdr_typical (stretch) | at least 68 dB | 83.1 dB | | | extracted | met |
 | power (tt) | at most 0.5 mW | 0.454 mW | | | extracted | met |
-| core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866 | 1.876 | 1.855 | extracted | met |
-| core_area | stretch | 80,392 um2 | | | layout | printed |
+| core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.876 | 1.855, 1.855 | extracted, whole CI run of 2026-12-23 | met |
+| core_area | stretch | 80,392 um2 | | | layout, whole CI run of 2026-12-23 | printed |
 
 The model rows, the sequencer's own bench, reset test and OpenROAD flow are not built yet and stand on `signoff/pending`, as does every other item not yet met. `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
 

@@ -12,7 +12,7 @@ These figures come from `signoff sim signoff/kavos.toml BENCH --corner CORNER` r
 
 ## strongarm
 
-The offset bench of the whole sign-off run drew 40 fixed-seed mismatch samples at tt: mean 0.80 mV, sigma 5.06 mV.
+The offset bench of the whole CI run of 2026-12-23 drew 40 fixed-seed mismatch samples at tt: mean 0.80 mV, sigma 5.12 mV as signoff prints it (the sample standard deviation; 5.06 mV with 40 in place of 39 in the denominator, the figure this page gave before).
 
 ## nonoverlap
 

@@ -48,75 +48,39 @@ The eight sfdr runs took 103 CPU-minutes and the ten short runs 39. The same com
 
 ## The whole run of CI
 
-`.ci/run` was run twice on a clean clone with an empty HOME, on 8 cores, on 2026-12-23. The first run (commit e8c3681, 2142 s of wall time, 193 CPU-minutes) ended in SIGNOFF FAIL because the planted fault shift_swapped still patched the schematic of kavos_core, which the stage no longer simulates once the core is drawn. The fault was then moved to the phase generator, which the stage still simulates as a schematic.
+Earlier runs of `.ci/run` on a clean clone with an empty HOME, on 8 cores, on 2026-12-23: commit e8c3681 (2142 s of wall time, 193 CPU-minutes) ended in SIGNOFF FAIL because the planted fault shift_swapped still patched the schematic of kavos_core, which the stage no longer simulates once the core is drawn; commit 54935ec passed in 2379 s of wall time and 11483 s of user CPU (191 CPU-minutes), with its stage runs at 12967 s (216 CPU-minutes) by their own rusage, 1874 s of it sfdr at ff_hot.
 
-The second run (commit 54935ec) passed: `signoff run signoff/kavos.toml` ended in SIGNOFF OPEN with only the rows of `signoff/pending` open, and `signoff run signoff/kavos_core.toml` in SIGNOFF PASS. It took 2379 s of wall time and 11483 s of user CPU (191 CPU-minutes, rusage of the whole `.ci/run`, installs, unit tests, both configurations and both faults included). Another sign-off run of the project was still running on the same machine for its first 20 minutes.
+### On 8 cores
 
-Each stage run's analysis CPU time in the second run, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`:
+Commit 897fb87 (the Johnson counter, the NAND phase enables and rshunt) was run with `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME, on 8 cores, with nothing else running, on 2026-12-23. `signoff run signoff/kavos.toml` ended in SIGNOFF OPEN with only the rows of `signoff/pending` open (spec 10 of 16 items passed, faults 1 of 1), and `signoff run signoff/kavos_core.toml` in SIGNOFF PASS. It took 1723 s of wall time and 10843 s of user and 37 s of system CPU (181 CPU-minutes, installs, unit tests, both configurations and both faults included).
 
-| Bench | Run | CPU seconds |
-|---|---|---|
-| function | ff_hot | 337 |
-| function | ss_cold | 406 |
-| function | tt | 360 |
-| transfer | ff_hot | 285 |
-| transfer | ss_cold | 359 |
-| transfer | tt | 331 |
-| sfdr | ff_hot | 1874 |
-| sfdr | ss_cold | 1416 |
-| sfdr | tt | 939 |
-| sfdr | tt_sample_1 | 856 |
-| sfdr | tt_sample_2 | 840 |
-| sfdr | tt_sample_3 | 1710 |
-| sfdr | tt_sample_4 | 1589 |
-| sfdr | tt_sample_5 | 813 |
-| settle | ss_cold | 149 |
-| noise | ff_hot_temp_85 | 15 |
-| noise | ss_cold_temp_85 | 15 |
-| noise | tt_temp_85 | 16 |
-| offset | tt_sample_1 | 11 |
-| offset | tt_sample_10 | 11 |
-| offset | tt_sample_11 | 13 |
-| offset | tt_sample_12 | 12 |
-| offset | tt_sample_13 | 11 |
-| offset | tt_sample_14 | 12 |
-| offset | tt_sample_15 | 11 |
-| offset | tt_sample_16 | 11 |
-| offset | tt_sample_17 | 11 |
-| offset | tt_sample_18 | 11 |
-| offset | tt_sample_19 | 12 |
-| offset | tt_sample_2 | 12 |
-| offset | tt_sample_20 | 11 |
-| offset | tt_sample_21 | 11 |
-| offset | tt_sample_22 | 11 |
-| offset | tt_sample_23 | 11 |
-| offset | tt_sample_24 | 11 |
-| offset | tt_sample_25 | 11 |
-| offset | tt_sample_26 | 12 |
-| offset | tt_sample_27 | 11 |
-| offset | tt_sample_28 | 11 |
-| offset | tt_sample_29 | 11 |
-| offset | tt_sample_3 | 11 |
-| offset | tt_sample_30 | 12 |
-| offset | tt_sample_31 | 11 |
-| offset | tt_sample_32 | 12 |
-| offset | tt_sample_33 | 11 |
-| offset | tt_sample_34 | 11 |
-| offset | tt_sample_35 | 11 |
-| offset | tt_sample_36 | 11 |
-| offset | tt_sample_37 | 11 |
-| offset | tt_sample_38 | 11 |
-| offset | tt_sample_39 | 12 |
-| offset | tt_sample_4 | 11 |
-| offset | tt_sample_40 | 11 |
-| offset | tt_sample_5 | 12 |
-| offset | tt_sample_6 | 11 |
-| offset | tt_sample_7 | 11 |
-| offset | tt_sample_8 | 11 |
-| offset | tt_sample_9 | 12 |
-| swing | ff_hot | 67 |
-| swing | ss_cold | 76 |
-| swing | tt | 66 |
-| all | 61 of 61 runs measured | 12967 |
+Each stage run's analysis CPU time, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec` (61 of 61 runs measured):
 
-The runs' own analysis times add up to 12967 s (216 CPU-minutes), more than the 191 CPU-minutes that `/usr/bin/time` gave for the whole `.ci/run`, so that figure did not count every child process. Either way the run is over the 150 CPU-minutes that this stage may take before the model is added, and over the 190 of a whole run on 2 cores. The eight sfdr runs took 167 CPU-minutes of it, about 45 % more than when four ran at once with nothing else on the machine; why was not measured. This stands on `signoff/pending` as `cpu_budget`.
+| Bench | tt | ss_cold | ff_hot | Samples at tt |
+|---|---|---|---|---|
+| sfdr | 849 | 931 | 826 | 847, 809, 851, 872, 888 |
+| function | 356 | 349 | 330 | |
+| transfer | 364 | 417 | 354 | |
+| settle | | 235 | | |
+| swing | 99 | 96 | 96 | |
+| noise (85 C) | 36 | 22 | 25 | |
+| offset | | | | 40 samples, 707 in all |
+
+They add up to 10363 s (173 CPU-minutes), of which the eight sfdr runs took 6873 s (115 CPU-minutes). That is 43 CPU-minutes less than the run of 54935ec, and still over the 150 CPU-minutes that this stage may take before the model, by both counts. With the fault's rerun of function at tt (284 s) the runs come to 10647 s, against 10880 s of user and system CPU for the whole `.ci/run` by `/usr/bin/time`. Eight runs at once cost more CPU each than two: function at tt took 356 s here and 220 s with two at once (below).
+
+### On 2 cores
+
+Commit 214195a (the commit above with comments and a note changed only; its synthesized sequencer netlist is byte for byte the same) was run the same way under `taskset -c 0,1`, so that the run saw two cores and signoff ran two simulations at once, on the same 8-core machine with nothing else running, on 2026-12-23. This stands in for a 2-core machine; a real one was not tried. Both configurations ended as on 8 cores (SIGNOFF OPEN with only the rows of `signoff/pending` open, and SIGNOFF PASS), with the same figure in every row. It took 4251 s of wall time (71 minutes) and 8115 s of user and 22 s of system CPU (136 CPU-minutes) by `/usr/bin/time`.
+
+| Bench | tt | ss_cold | ff_hot | Samples at tt |
+|---|---|---|---|---|
+| sfdr | 710 | 667 | 485 | 487, 588, 666, 732, 729 |
+| function | 220 | 251 | 302 | |
+| transfer | 327 | 279 | 246 | |
+| settle | | 159 | | |
+| swing | 86 | 87 | 77 | |
+| noise (85 C) | 18 | 21 | 24 | |
+| offset | | | | 40 samples, 545 in all |
+
+The stage runs add up to 7709 s (128 CPU-minutes), the eight sfdr runs to 5064 s (84 CPU-minutes), and the fault's rerun of function at tt took 237 s. So a whole `.ci/run` of this stage takes 136 CPU-minutes with two runs at once, within the 150 that it may take before the model, and 71 minutes of wall time on two cores, against 120; with eight at once it took 181. Runs of nearly the same circuit vary: the five mismatch samples took 487 to 732 s.
+
