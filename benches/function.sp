@@ -10,9 +10,6 @@ kavos function: power-up, reset and sixteen DC conversions
 
 * KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
 .option klu
-* 1 Tohm from every node to ground, at most 2 pA: without it ss_cold and ff_hot took two and four and a half times
-* the Newton iterations of tt, as where a node is set by leakage alone; it moved S by at most 0.005 mV (doc/cpu.md)
-.option rshunt=1e12
 
 * timing: reset leaves between clock edges, conversion k starts at t0 + k tc
 .param t0 = 44.75n tc = 50n

@@ -10,9 +10,6 @@ kavos sfdr: four DC conversions, the fold both ways, a lead-in and 32 of a full-
 
 * KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
 .option klu
-* 1 Tohm from every node to ground, at most 2 pA: without it ss_cold and ff_hot took two and four and a half times
-* the Newton iterations of tt, as where a node is set by leakage alone; it moved S by at most 0.005 mV (doc/cpu.md)
-.option rshunt=1e12
 
 * coherent record: 15 cycles in 32 samples at 20 MS/s
 .param t0 = 44.75n tc = 50n fs = 20Meg points = 32 cycles = 15

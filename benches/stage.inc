@@ -22,3 +22,7 @@ Xdut inp inn outp outn vcm vhalf clk rst_n cal_en cal_sign sign ready vdd 0 kavo
 
 * next stage: the SAR comparator, clock held low
 Xsar outp outn 0 sar_q sar_qb vdd 0 strongarm
+
+* 1 Tohm from every node to ground, at most 2 pA: without it ss_cold and ff_hot took two and four and a half times
+* the Newton iterations of tt, as where a node is set by leakage alone; it moved S by at most 0.005 mV (doc/cpu.md)
+.option rshunt=1e12
