@@ -84,3 +84,7 @@ Commit 214195a (the commit above with comments and a note changed only; its synt
 
 The stage runs add up to 7709 s (128 CPU-minutes), the eight sfdr runs to 5064 s (84 CPU-minutes), and the fault's rerun of function at tt took 237 s. So a whole `.ci/run` of this stage takes 136 CPU-minutes with two runs at once, within the 150 that it may take before the model, and 71 minutes of wall time on two cores, against 120; with eight at once it took 181. Runs of nearly the same circuit vary: the five mismatch samples took 487 to 732 s.
 
+
+### Last run, on 8 cores
+
+Commit 2437d29 (rshunt moved into benches/stage.inc, which every stage deck includes) was run the same way on 8 cores on 2026-12-23, on a clean clone with an empty HOME. It printed the same spec table, row for row, as the two runs above, with SIGNOFF OPEN for kavos (only the rows of `signoff/pending` open) and SIGNOFF PASS for kavos_core. It took 1185 s of wall time and 6816 s of user and 25 s of system CPU (114 CPU-minutes); its stage runs add up to 6368 s (106 CPU-minutes), the eight sfdr runs to 4015 s. The same work thus took 114 and 181 CPU-minutes in two runs on 8 cores an hour apart, so this machine's speed varies by more than half between runs; every figure here is as measured, and the 2-core run above is the one that stands for a 2-core machine.
