@@ -64,7 +64,7 @@ def transfer(table, vdd, report):
             "offset_mv": fitted.offset * 1e3}
 
 
-def sfdr(table, vdd, report):
+def sfdr_record(table, vdd, report):
     conversions = find_conversions(table, vdd)
     _expect(conversions, SFDR_DC + SFDR_FOLD + SFDR_LEAD_IN + SFDR_POINTS)
     vd, residue, d1 = _arrays(conversions)
@@ -77,11 +77,17 @@ def sfdr(table, vdd, report):
     report(f"G {measured.gain:.5f} (halves {slopes['positive']:.5f}, {slopes['negative']:.5f}), "
            f"S {measured.shift * 1e3:.4f} mV, offset {measured.offset * 1e3:.4f} mV")
 
-    # rebuild the sine record and measure its spectrum and the supply power
+    # rebuild the sine record
     sine = slice(SFDR_DC + SFDR_FOLD + SFDR_LEAD_IN, None)
-    rebuilt = reconstruct(residue[sine], d1[sine], measured)
-    start = conversions[sine.start].sample_time - 50e-9
-    stop = conversions[-1].sample_time
+    return conversions[sine], reconstruct(residue[sine], d1[sine], measured), measured
+
+
+def sfdr(table, vdd, report):
+    sine, rebuilt, measured = sfdr_record(table, vdd, report)
+
+    # measure the spectrum and the supply power over the sine
+    start = sine[0].sample_time - 50e-9
+    stop = sine[-1].sample_time
     power = figures.supply_power(table, "v_supply", "i_supply", start, stop)
     references = figures.supply_power(table, "v_vcm", "i_vcm", start, stop) + \
         figures.supply_power(table, "v_vhalf", "i_vhalf", start, stop)
