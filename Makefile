@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function test signoff blocks crossings cpu clean layout layout-png
+.PHONY: all deps function test signoff blocks crossings cpu datasheet clean layout layout-png
 
 all: build/sequencer.spice build/kavos_core.gds
 
@@ -61,6 +61,11 @@ crossings: all
 # run time of each stage bench at the slow corner, read from the last whole sign-off run
 cpu:
 	$(PYTHON) scripts/cpu_table.py > build/cpu.md
+
+# tables and plots of doc/datasheet.md and the README from the last whole sign-off run, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet needs the name of the run, e.g. RUN="CI run of 2026-12-23"'; exit 2; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build
