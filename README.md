@@ -112,7 +112,8 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 | tests/ | unit tests of the measurements, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings`, which runs each block's shortest bench at the crossings of the ranges, outside CI |
-| doc/ | the design review, the block bench results and the notes on design failures |
+| scripts/ | the sequencer's synthesis script and netlister, `make cpu` and `make datasheet` |
+| doc/ | the datasheet and its plots, the design review, the block bench results and the notes on design failures |
 
 The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`) are not rows of the specification and run on the schematic with `make blocks`. Their results are in `doc/blocks.md`.
 
