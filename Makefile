@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function test signoff blocks crossings cpu clean layout layout-png
+.PHONY: all deps function logic test signoff blocks crossings cpu clean layout layout-png
 
 all: build/sequencer.spice build/kavos_core.gds
 
@@ -35,6 +35,10 @@ deps:
 function: all
 	$(SIM) function --corner tt
 	@cat build/signoff/kavos.sim.function/spec/function/tt/post.log
+
+# sequencer bench and reset test in Icarus, logs under build/signoff/kavos.sim.logic
+logic:
+	$(SIM) logic
 
 # unit tests, then the whole sign-off
 test: deps all

@@ -39,7 +39,7 @@ Every figure below is from one `signoff sim signoff/kavos.toml sfdr function tra
 | core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.876 | 1.855, 1.855 | extracted, whole CI run of 2026-12-23 | met |
 | core_area | stretch | 80,392 um2 | | | layout, whole CI run of 2026-12-23 | printed |
 
-The model rows, the sequencer's own bench, reset test and OpenROAD flow are not built yet and stand on `signoff/pending`, as does every other item not yet met. `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
+The model rows and the sequencer's OpenROAD flow are not built yet and stand on `signoff/pending`, as does every other item not yet met. The sequencer's own rows are under [Sequencer checks](#sequencer-checks). `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
 
 ## Getting started
 
@@ -84,6 +84,19 @@ make test
 | 6 to 7 | hold | pos or neg, stack, ready |
 
 The sample is taken where track falls at the samplers. One flip-flop samples the decision at the edge that ends decide, and pos and neg are loaded from its two outputs on the falling edge half a period later.
+
+## Sequencer checks
+
+`make logic` runs the command bench `logic` (`python/logic_bench.py`), which compiles and runs two benches in Icarus (`iverilog -g2012`) and prints one count for each. It exits non-zero if either bench fails to compile or run, or does not print its count.
+
+`benches/logic_tb.sv` places the RTL sequencer inside the real-number model `kavos_model` and drives the clock itself. It resets the stage, converts 72 inputs of both signs (every third under cal_en, with cal_sign both against and with the input's sign), and then asserts reset in each half of each period, 16 times with the clock running and 16 times with it stopped, each followed by one conversion. In the middle of each half period it checks every output against the conversion table above and the residue against G vd - D1 S (within 1 nV), and it prints each mismatch and then `failures = N`. The expected sign is the conversion's own D1 from period 4 to period 7, the previous conversion's D1 in periods 0 to 3, and 0 after a reset.
+
+`benches/reset_tb.sv` runs 34 reset cases side by side, each on a sequencer of its own whose flip-flops start unknown: power-up with the clock running and with it stopped until after release, and a second reset in each half of each period with the clock running and stopped. From the first fall of rst_n on, every output is sampled each 0.25 ns, and each sample that is X or Z counts in `unknown_outputs = N`.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| logic_bench | logic.failures | at most 0 | 0 |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 |
 
 ## Layout of the core
 
