@@ -54,7 +54,7 @@ module reset_case #(
         #(SAMPLE);
         if (watching && count_unknown() > 0) begin
             if (unknown < 8)
-                $display("UNKNOWN %0.3f ns clock %s, period %0d: idle track decide pos neg stack ready sign %b%b%b%b%b%b%b%b",
+                $display("UNKNOWN %m at %0.3f ns, clock %s, period %0d: idle track decide pos neg stack ready sign %b%b%b%b%b%b%b%b",
                          $realtime, CLOCK_STOPPED ? "stopped" : "running", period,
                          idle, track, decide, pos, neg, stack, ready, sign);
             unknown = unknown + count_unknown();
