@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function logic test signoff blocks crossings cpu clean layout layout-png
+.PHONY: all deps function logic flow test signoff blocks crossings cpu clean layout layout-png
 
 all: build/sequencer.spice build/kavos_core.gds
 
@@ -39,6 +39,10 @@ function: all
 # sequencer bench and reset test in Icarus, logs under build/signoff/kavos.sim.logic
 logic:
 	$(SIM) logic
+
+# sequencer through OpenROAD-flow-scripts, timed at the slow and fast corners
+flow:
+	$(SIM) flow
 
 # unit tests, then the whole sign-off
 test: deps all

@@ -39,7 +39,7 @@ Every figure below is from one `signoff sim signoff/kavos.toml sfdr function tra
 | core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.876 | 1.855, 1.855 | extracted, whole CI run of 2026-12-23 | met |
 | core_area | stretch | 80,392 um2 | | | layout, whole CI run of 2026-12-23 | printed |
 
-The model rows and the sequencer's OpenROAD flow are not built yet and stand on `signoff/pending`, as does every other item not yet met. The sequencer's own rows are under [Sequencer checks](#sequencer-checks). `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
+The model rows are not built yet and stand on `signoff/pending`, as does every other item not yet met. The sequencer's own rows are under [Sequencer checks](#sequencer-checks). `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
 
 ## Getting started
 
@@ -93,10 +93,19 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 
 `benches/reset_tb.sv` runs 34 reset cases side by side, each on a sequencer of its own whose flip-flops start unknown: power-up with the clock running and with it stopped until after release, and a second reset in each half of each period with the clock running and stopped. From the first fall of rst_n on, every output is sampled each 0.25 ns, and each sample that is X or Z counts in `unknown_outputs = N`.
 
+`make flow` runs the command bench `flow` (`flow/flow.py`), which places and routes rtl/sequencer.sv with the stock OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/sequencer.sdc`). The flow synthesizes the RTL itself, so its netlist is not the single-drive one in build/sequencer.spice. It works in build/flow (under the run folder when signoff runs it) and takes about 75 s of CPU on one thread. The flow repairs at two corners, ss_n40C_1v60 (slow) and ff_100C_1v95 (fast), with a hold margin of 0.1 ns, and repairs timing only after the clock tree is built and the port budgets have been read again against it. The SDC gives a 160 MHz clock, a 5% early and late derate, and port budgets from the registers' mean clock arrival (half the period for sign_in, a fifth for every other input and output).
+
+On the final design, OpenSTA then times each corner in a session of its own with that corner's Liberty, the SDC and the extracted SPEF, and `check_setup` must find nothing unconstrained. The bench prints `violations` (the detailed router's DRC violations plus those of `check_antennas`) and the worse of the two corners' setup and hold slack. Note that the SPEF is extracted at nominal RC for both corners.
+
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | logic_bench | logic.failures | at most 0 | 0 |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |
+| flow_violations | flow.violations | at most 0 | 0 |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.1585 ns (slow corner, neg to its port) |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.2069 ns (fast corner) |
+
+The planted fault `sign_out_of_reset` (tests/faults/sign_out_of_reset.patch) takes the sign register out of the asynchronous reset, and `logic_reset` catches it with 3179 unknown outputs.
 
 ## Layout of the core
 
@@ -109,7 +118,8 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 | spice/ | one subcircuit a block: bootstrap_switch, vcm_switch, kavos_core, strongarm, nonoverlap and the top kavos |
 | layout/ | the klayout.db script that draws kavos_core, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog, synthesized to sky130_fd_sc_hd by `make all` into build/sequencer.spice |
-| benches/ | ngspice decks of the stage benches and of the block benches |
+| flow/ | the OpenROAD-flow-scripts configuration, SDC and script that place, route and time the sequencer |
+| benches/ | ngspice decks of the stage benches and of the block benches, and the sequencer's Icarus benches |
 | python/kavos/ | the measurements (reconstruction, SFDR, the two-line fit of G and S, settling and node margin) and the netlist reader of the noise bench |
 | tests/ | unit tests of the measurements, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
