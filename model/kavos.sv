@@ -5,13 +5,14 @@
 // Stage and comparator
 // The residue follows r = G vd - D1 S + offset + a3 vd^3 + n, where vd is the input held
 // at the end of track, D1 is the sign register, and n is the sampled noise drawn once a
-// conversion, to one part in 1e6 of its rms. The comparator decides the sign of vd plus its own offset.
+// conversion, to one part in 1e6 of its rms. The comparator's decision flips where vd crosses its offset,
+// as benches/offset.sp measures it.
 module kavos_model #(
     parameter real    GAIN = 1.87,               // G, V/V
     parameter real    SHIFT = 0.633,             // S, V
     parameter real    OFFSET = 0.0,              // residue offset, V
     parameter real    CUBIC = 0.0,               // a3, V/V^3
-    parameter real    COMPARATOR_OFFSET = 0.0,   // input-referred, V
+    parameter real    COMPARATOR_OFFSET = 0.0,   // input where the decision flips, V
     parameter real    NOISE = 0.0,               // rms of the residue, V
     parameter real    VCM = 0.9,
     parameter integer SEED = 1
@@ -43,7 +44,7 @@ module kavos_model #(
     // Decide rises on the same edge, so the decision is taken here to avoid a race with it.
     always @(negedge track) begin
         held = inp - inn;
-        decision = (held + COMPARATOR_OFFSET) > 0.0;
+        decision = held > COMPARATOR_OFFSET;
     end
 
     // Stack and shift by the registered sign
@@ -52,10 +53,10 @@ module kavos_model #(
                   + NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
     end
 
-    // Follow the input in track
+    // Follow the input in track, through S1 at unity gain
     always @* begin
         if (track)
-            residue = GAIN * (inp - inn);
+            residue = inp - inn;
         outp = VCM + residue / 2.0;
         outn = VCM - residue / 2.0;
     end
