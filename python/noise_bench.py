@@ -2,8 +2,6 @@
 """kavos noise bench."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,29 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kavos.benches import noise  # noqa: E402
 from kavos.netlist import NetlistError  # noqa: E402
+from kavos.ngspice import simulate  # noqa: E402
 from kavos.noise_deck import write_deck  # noqa: E402
 from kavos.waves import WaveError  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parents[1] / "benches" / "noise.sp"
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such (command|vector)|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|not \(yet\) supported|"
-                    r"^Warning from checkvalid")
-
-
-def simulate(folder, temperature):
-    # run the deck and refuse a log with any error
-    log = folder / "run.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    problems = [match[0].strip() for match in re.finditer(r"(?m)^.*$", text) if ERRORS.search(match[0])]
-    if done.returncode:
-        problems.append(f"ngspice exit code {done.returncode}")
-    used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if used != {temperature}:
-        problems.append(f"analyses ran at {sorted(used)} C, not {temperature} C")
-    return problems
 
 
 def main():

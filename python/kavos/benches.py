@@ -130,11 +130,15 @@ def read_noise(path):
     return values, capacitors
 
 
-def noise(folder, vdd, temperature, report):
+def residue_noise(folder, temperature):
+    # frozen kT/C, the worse shift direction's hold noise (both V^2 at the output) and the hold gain
     values, capacitors = read_noise(folder / "noise.txt")
     frozen = figures.sampled_noise(capacitors, temperature)
-    hold = max(values["hold_down"], values["hold_up"])
-    gain = values["gain_hold"]
+    return frozen, max(values["hold_down"], values["hold_up"]), values["gain_hold"]
+
+
+def noise(folder, vdd, temperature, report):
+    frozen, hold, gain = residue_noise(folder, temperature)
     report(f"estimate from .noise of the held network and kT/C of C1, C2 and CX, gain {gain:.4f}")
     return {"ktc_snr_db": figures.snr_db(FULL_SCALE, gain, frozen),
             "hold_snr_db": figures.snr_db(FULL_SCALE, gain, hold),
