@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/kavos.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all deps function test signoff blocks crossings cpu clean layout layout-png
+.PHONY: all deps function test signoff blocks crossings cpu model-fault clean layout layout-png
 
 all: build/sequencer.spice build/kavos_core.gds
 
@@ -61,6 +61,23 @@ crossings: all
 # run time of each stage bench at the slow corner, read from the last whole sign-off run
 cpu:
 	$(PYTHON) scripts/cpu_table.py > build/cpu.md
+
+# model figures at tt without and with the planted model fault, outside CI
+# The copy holds the tracked files as they stand in this tree. signoff sim exits with 1 because the
+# characterisation prints no sfdr_error_db, so its status is ignored and model_figures.py checks the figures.
+MODEL_FAULT := tests/faults/comparator_pair_load.patch
+
+model-fault: all
+	rm -rf build/model_fault
+	mkdir -p build/model_fault/patched/build
+	git ls-files -z | xargs -0 cp --parents -t build/model_fault/patched
+	cp build/sequencer.spice build/kavos_core.gds build/model_fault/patched/build/
+	patch -p1 -d build/model_fault/patched < $(MODEL_FAULT)
+	-KAVOS_MODEL_PART=characterise $(SIM) model --corner tt --out build/model_fault/clean
+	-cd build/model_fault/patched && KAVOS_MODEL_PART=characterise signoff sim $(CONFIG) model --corner tt --out build/sim
+	$(PYTHON) scripts/model_figures.py clean=build/model_fault/clean/spec/model/tt \
+	  patched=build/model_fault/patched/build/sim/spec/model/tt > build/model_fault/figures.md
+	cat build/model_fault/figures.md
 
 clean:
 	rm -rf build
