@@ -8,7 +8,9 @@ from pathlib import Path
 
 FINISHED = "Simulation executed from .control section"
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
-BENCHES = ["function", "transfer", "sfdr", "settle", "noise", "offset", "swing"]
+BENCHES = ["function", "transfer", "sfdr", "settle", "noise", "offset", "swing", "model"]
+# the model bench runs three decks, each in a folder of its own
+MODEL_DECKS = ["stage", "offset", "noise"]
 
 
 def cpu_seconds(folder):
@@ -23,6 +25,13 @@ def cpu_seconds(folder):
     if not times:
         raise FileNotFoundError(f"{folder} has no rusage time in its log")
     return float(times[-1])
+
+
+def run_seconds(folder):
+    # one deck's run, or the sum of the model bench's decks
+    if (folder / "run.log").is_file() or not (folder / MODEL_DECKS[0]).is_dir():
+        return cpu_seconds(folder)
+    return sum(cpu_seconds(folder / deck) for deck in MODEL_DECKS)
 
 
 def main():
@@ -40,7 +49,7 @@ def main():
             rows.append((bench, "no run", None))
         for folder in folders:
             try:
-                rows.append((bench, folder.name, cpu_seconds(folder)))
+                rows.append((bench, folder.name, run_seconds(folder)))
             except FileNotFoundError as error:
                 rows.append((bench, str(error), None))
 

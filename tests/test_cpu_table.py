@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from cpu_table import FINISHED, cpu_seconds  # noqa: E402
+from cpu_table import FINISHED, cpu_seconds, run_seconds  # noqa: E402
 
 
 def make_run(folder, log):
@@ -45,3 +45,15 @@ def test_missing_folder_fails(tmp_path):
     print("a folder with no run")
     with pytest.raises(FileNotFoundError):
         cpu_seconds(tmp_path / "absent")
+
+
+def test_model_bench_sums_its_decks(tmp_path):
+    print("the model bench's stage, offset and noise decks, 600, 15 and 20 s")
+    (tmp_path / "tt").mkdir()
+    for deck, seconds in (("stage", 600), ("offset", 15), ("noise", 20)):
+        make_run(tmp_path / "tt" / deck, f"Total analysis time (seconds) = {seconds}\n{FINISHED}\n")
+    assert run_seconds(tmp_path / "tt") == pytest.approx(635.0)
+    (tmp_path / "tt" / "noise" / "run.log").write_text("Circuit\n")
+    with pytest.raises(FileNotFoundError):
+        run_seconds(tmp_path / "tt")
+
