@@ -15,7 +15,7 @@ kavos is the differential sample-and-hold and sign stage in front of a 10-bit SA
               +-----------------------------------------------------------------+
 ```
 
-The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core (kavos_core, with its samplers, series and shunt switches, boosters and capacitor array) is drawn by `layout/kavos_core.py` and signed off alone with zero DRC errors and an LVS match. Every stage bench simulates the core's extracted netlist (capacitance only), with the sequencer, phase generator and comparator as schematics with junction areas on every MOSFET. No model exists yet.
+The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core (kavos_core, with its samplers, series and shunt switches, boosters and capacitor array) is drawn by `layout/kavos_core.py` and signed off alone with zero DRC errors and an LVS match. Every stage bench simulates the core's extracted netlist (capacitance only), with the sequencer, phase generator and comparator as schematics with junction areas on every MOSFET. A real-number model of the stage (`model/kavos.sv`) is fitted to the transistors at each corner by the model bench, described in `doc/model.md`.
 
 ![kavos_core layout](doc/kavos_core.png)
 
@@ -39,11 +39,11 @@ Every figure below is from one `signoff sim signoff/kavos.toml sfdr function tra
 | core_gain (signoff/kavos_core.toml, each half) | 1.80 to 2.00 V/V | 1.866, 1.867 | 1.876, 1.876 | 1.855, 1.855 | extracted, whole CI run of 2026-12-23 | met |
 | core_area | stretch | 80,392 um2 | | | layout, whole CI run of 2026-12-23 | printed |
 
-The model rows, the sequencer's own bench, reset test and OpenROAD flow are not built yet and stand on `signoff/pending`, as does every other item not yet met. `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
+The model bench is built, and its row model_sfdr is missed at tt (9.4 dB against at most 3, `doc/model.md`). It stays on `signoff/pending` with the sequencer's own bench, reset test and OpenROAD flow, which are not built yet, and every other item not yet met. `doc/blocks.md` holds the block benches, `doc/crossings.md` the crossings of the ranges, and `doc/cpu.md` the CPU time.
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys, KLayout with its Python module (`$PYTHON_EXE` is used where it is set), Magic, Netgen and the `signoff` tool on the path. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has rows on `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, KLayout with its Python module (`$PYTHON_EXE` is used where it is set), Magic, Netgen and the `signoff` tool on the path. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has rows on `signoff/pending`.
 
 Run the main job, the function bench at the typical corner, which prints each of its sixteen conversions:
 
@@ -96,8 +96,9 @@ The sample is taken where track falls at the samplers. One flip-flop samples the
 | spice/ | one subcircuit a block: bootstrap_switch, vcm_switch, kavos_core, strongarm, nonoverlap and the top kavos |
 | layout/ | the klayout.db script that draws kavos_core, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog, synthesized to sky130_fd_sc_hd by `make all` into build/sequencer.spice |
+| model/ | the real-number model of the stage and its Icarus testbench |
 | benches/ | ngspice decks of the stage benches and of the block benches |
-| python/kavos/ | the measurements (reconstruction, SFDR, the two-line fit of G and S, settling and node margin) and the netlist reader of the noise bench |
+| python/kavos/ | the measurements (reconstruction, SFDR, the two-line fit of G and S, settling and node margin), the netlist reader of the noise bench, and the model's fit, quantizer and Icarus runs |
 | tests/ | unit tests of the measurements, inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings`, which runs each block's shortest bench at the crossings of the ranges, outside CI |

@@ -1,0 +1,103 @@
+# Real-number model
+
+`model/kavos.sv` (module `kavos_model`) models the stage and its sign comparator around the sequencer RTL of `rtl/sequencer.sv`. The comparator decides when track falls, the sequencer registers the decision as D1, and on the rise of stack the residue becomes
+
+r = G vd - D1 S + offset + a3 vd^3 + n
+
+where vd is the input held when track fell and n is a normal sample of rms NOISE drawn once a conversion. The outputs are outp, outn = VCM +/- r/2. During track they follow the input at unity gain, as S1 makes the transistor stage do, and sign and ready come from the sequencer.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| GAIN | G, V/V | least squares over the DC conversions, with S from the fold |
+| SHIFT | S, V | the fold: vd = 0 converted once with D1 forced to +1 and once to -1, S = (r(-1) - r(+1))/2 |
+| OFFSET | residue offset, V | least squares, with G and a3 |
+| CUBIC | a3, V/V^3 | least squares, with G and offset |
+| COMPARATOR_OFFSET | input at which the decision flips, V | `benches/offset.sp` on the strongarm alone, at nominal mismatch |
+| NOISE | rms of the residue noise, V | the square root of kT/C of C1, C2 and CX plus the hold noise of the worse shift direction, as the noise bench sums them |
+| VCM | output common mode, V | 0.9 |
+| SEED | seed of the noise | 1 |
+
+`model/kavos_bench.sv` (top `kavos_bench`) drives the model with the clock, reset and input timing of the stage decks. It reads `stimulus.txt` (a header line with the sine's start, amplitude, frequency and the number of conversions, then the DC and calibration segments) and writes one line a conversion to `conversions.txt`. The parameters are passed with `-P` on the top.
+
+## The model bench
+
+The `model` bench in `signoff/kavos.toml` runs `python3 python/model_bench.py` once a corner. In its run folder it runs three decks on the simulated netlist (the extracted core, and the comparator, phase generator and sequencer as schematics):
+
+| Folder | Deck | Result |
+|---|---|---|
+| stage | `benches/model.sp`, the whole stage as in the sfdr deck | the conversions below |
+| offset | `benches/offset.sp`, with the run's kit and netlist in place of its include | comparator offset |
+| noise | `benches/noise.sp`, written as the noise bench writes it | residue noise |
+
+The stage deck converts, in order:
+
+| Conversions | Input vd | Use |
+|---|---|---|
+| 2 | +0.5, -0.5 V | warm-up, left out |
+| 8 | +0.1875, -0.75, +0.5625, -0.375, +0.375, -0.5625, +0.75, -0.1875 V | G, offset and a3 |
+| 2 | 0, D1 forced to +1 then -1 through cal_en | S |
+| 1 | the sine's first sample | lead-in, left out |
+| 32 | 0.8 V sine at 9.375 MHz, 15 cycles | transistor SFDR |
+
+The first conversions after reset read up to 0.5 mV off in the direction of D1, which is why two are left out. The DC magnitudes run in an order that reads the same backwards, so that a slow drift does not correlate with |vd| and leak into a3. With the magnitudes in rising order, the first trial gave a3 = -0.0024 at tt.
+
+The model then runs in Icarus on the same record with its noise off. The bench checks that the model's own DC conversions and fold give its parameters back to one part in 1e6, which catches a parameter that did not reach it, and measures both 32-point records as the sfdr bench does: G from the slopes of the DC halves, S from the fold, and the spectrum of (r + D1 S)/G. Last, the model converts a coherent 1024-point record (479 cycles, 9.355 MHz, 0.8 V) with its noise on. An ideal 10-bit quantizer spans +/-0.9 V of residue, which holds the largest residue G 0.8 - S (0.86 V at tt, 0.87 V at ff_hot), and the input is rebuilt as vd = (V(code) + D1 S)/G with the model's G and S.
+
+| Figure | Meaning |
+|---|---|
+| model_gain, model_shift_v, model_offset_mv, model_a3 | the model's G, S, offset and a3 |
+| comparator_offset_mv, noise_rms_mv | the model's comparator offset and residue noise |
+| model_sfdr_db, model_hd3_dbc | the model's 32-point record, noise off |
+| transistor_sfdr_db, transistor_hd2_dbc, transistor_hd3_dbc | the stage deck's 32-point record |
+| sfdr_error_db | \|model_sfdr_db - transistor_sfdr_db\|, row model_sfdr (at most 3 dB) |
+| sndr_db | the model's 1024-point record after the quantizer, row model_sndr (stretch, at least 60 dB) |
+
+The rebuilt records are written to `model_32.txt`, `transistor_32.txt` and `model_1024.txt` in the run folder, one value a line after a header line, for the datasheet's spectra.
+
+Run the bench at one corner:
+
+```
+signoff sim signoff/kavos.toml model --corner tt --out build/model_tt
+```
+
+With `KAVOS_MODEL_PART=characterise` in the environment (or `--part characterise`), the stage deck stops after the fold and the bench prints the model's figures but no transistor SFDR. That run takes about a quarter of the time.
+
+## Results at tt
+
+From `signoff sim signoff/kavos.toml model --corner tt` of 2026-12-23, on the tree of commit 3bae492. The stage deck took 628 s of analysis CPU time and the offset and noise decks 40 s together.
+
+| Figure | tt |
+|---|---|
+| model_gain | 1.86649 |
+| model_shift_v | 0.633467 V |
+| model_offset_mv | -1.5615 mV |
+| model_a3 | 0.000275 V/V^3 |
+| comparator_offset_mv | 0.037 mV |
+| noise_rms_mv | 0.1746 mV |
+| model_sfdr_db (model_hd3_dbc) | 92.55 dB (-92.55 dBc) |
+| transistor_sfdr_db | 83.17 dB (HD2 -83.17 dBc, HD3 -84.06 dBc) |
+| sfdr_error_db | 9.38 dB, against at most 3 dB |
+| sndr_db | 65.95 dB, no residue clipped |
+
+The model misses model_sfdr at tt by 6.4 dB, so the row stays on `signoff/pending`. ss_cold and ff_hot were not run.
+
+Two things keep the model's SFDR high. The model has no even-order term, while the transistor record's largest spur is HD2. And the model's a3 rests on the difference between the fold's S and the S that the DC conversions see. With S fitted along with G, offset and a3, the same eight conversions give S = 633.377 mV (0.090 mV below the fold) and a3 = 0.000619, which predicts HD3 at -85.5 dBc. With these eight inputs, 0.1 mV of S moves a3 by 0.00038, so the fold's S sets the fitted a3 more than the curvature does. The bench prints the fit with S free on a line of its own, for comparison, and uses the fold's S as the SAR calibrates it. No parameter was fitted to the sine record.
+
+## The model fault
+
+`tests/faults/comparator_pair_load.patch` draws the strongarm's input pair twenty times larger (w=66 l=0.7). Both comparators on outp and outn, the sign comparator and the SAR's, then load the stacked output with their extra gate capacitance, so G and S fall. It is the `comparator_pair_load` fault of `signoff/kavos.toml`, caught by the gain row. In a patched copy, the transfer bench at tt gave half gains of 1.7819 and 1.7872 V/V against the 1.80 limit.
+
+`make model-fault` copies the tracked files into `build/model_fault/patched`, applies the patch, and runs the model's characterisation at tt there and on the project. Its run of 2026-12-23 printed:
+
+| Figure | Project | With the fault |
+|---|---|---|
+| model_gain | 1.86649 | 1.7952 |
+| model_shift_v | 0.633467 V | 0.576641 V |
+| model_offset_mv | -1.5615 mV | -1.21668 mV |
+| model_a3 | 0.000275 | -0.00929 |
+| comparator_offset_mv | 0.0366 mV | 0.0893 mV |
+| noise_rms_mv | 0.1746 mV | 0.1662 mV |
+| model_sfdr_db | 92.55 dB | 61.61 dB |
+| sndr_db | 65.95 dB | 60.09 dB |
+
+The fault also bends the transfer: a3 is -0.0093 with the fold's S and 0.024 with S free.
