@@ -95,12 +95,12 @@ module logic_tb;
         expect_bit("ready", ready, ready_want);
         expect_bit("sign", sign, sign_want);
 
-        // The residue follows the input in track, then holds G vd, then shifts by D1
+        // The residue follows the input in track, holds vd, then stacks to G vd shifted by D1
         if (period >= 0) begin
             if (track_want)
-                residue_want = GAIN * (inp - inn);
+                residue_want = inp - inn;
             else if (!stack_want)
-                residue_want = GAIN * held;
+                residue_want = held;
             else
                 residue_want = GAIN * held - (this_d1 ? SHIFT : -SHIFT);
             expect_real("outp", outp, VCM + residue_want / 2.0);
