@@ -40,7 +40,8 @@ AGREEMENT = 1e-5
 
 # Benches that leave no SPICE netlist in their run folders: the model bench runs the
 # real-number model, and the area row is read from the drawn core itself.
-FIXED_VIEWS = {"model": "model", "kavos_core": "extracted"}
+# the logic bench runs the RTL around the model; the flow times the routed sequencer with its extracted parasitics
+FIXED_VIEWS = {"model": "model", "logic": "model", "flow": "extracted", "kavos_core": "extracted"}
 EXTRACTED_MARK = "extracted by Magic"
 
 DESCRIPTIONS = {

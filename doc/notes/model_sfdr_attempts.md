@@ -6,6 +6,14 @@ The model's 32-point SFDR must lie within 3 dB of the transistors' at every corn
 
 The model bench takes G, offset and a3 from ten DC conversions of its own transistor run (S fixed by the fold), and the model is then HD3-limited. At tt (`signoff sim signoff/kavos.toml model --corner tt`, 2026-12-23, extracted core) it gave a model SFDR of 92.5 dB against 83.2 dB on the transistors, an error of 9.4 dB. The transistors' largest spur is HD2 at -83.2 dBc, which a model with no even-order term cannot make. The DC conversions hold no even-order term to speak of (the two halves' gains agree within 4e-4).
 
+The whole CI run of commit 5c3f2b1 (2026-12-23, extracted core, 8 cores) ran the model bench at every corner:
+
+| Corner | Transistor SFDR | Model SFDR | sfdr_error_db | Model a3 (V/V^3) | sndr_db (model, stretch) |
+|---|---|---|---|---|---|
+| tt | 83.17 dB | 92.55 dB | 9.38 | 0.000275 | 65.95 |
+| ss_cold | 76.78 dB | 86.70 dB | 9.91 | 0.000542 | 66.08 |
+| ff_hot | 81.90 dB | 90.17 dB | 8.28 | 0.000359 | 65.86 |
+
 ## Cause
 
 The transistor records at reltol = 1e-5 (copies of the sfdr deck of the CI run of 2026-12-23, run by hand) gave 83.0 dB at tt and 76.8 dB at ss_cold, against 83.1 and 77.2 dB at 1e-4, so the spurs are the circuit's and not the solver's. A regression of the ss_cold record's error on candidate terms, for diagnosis only, put most of it on D1' dvd/dt, where D1' is the previous conversion's decision: the sampling instant moves by about 3 ps with the previous shift direction. Because D1' D1 follows the input at twice its frequency, that term makes HD2.
