@@ -88,3 +88,20 @@ The stage runs add up to 7709 s (128 CPU-minutes), the eight sfdr runs to 5064 s
 ### Last run, on 8 cores
 
 Commit 2437d29 (rshunt moved into benches/stage.inc, which every stage deck includes) was run the same way on 8 cores on 2026-12-23, on a clean clone with an empty HOME. It printed the same spec table, row for row, as the two runs above, with SIGNOFF OPEN for kavos (only the rows of `signoff/pending` open) and SIGNOFF PASS for kavos_core. It took 1185 s of wall time and 6816 s of user and 25 s of system CPU (114 CPU-minutes); its stage runs add up to 6368 s (106 CPU-minutes), the eight sfdr runs to 4015 s. The same work thus took 114 and 181 CPU-minutes in two runs on 8 cores an hour apart, so this machine's speed varies by more than half between runs; every figure here is as measured, and the 2-core run above is the one that stands for a 2-core machine.
+
+### With the model, logic and flow benches, on 8 cores
+
+Commit b0ea838 (the model bench at every corner, the logic and flow benches, and the faults comparator_pair_load and sign_out_of_reset) was run the same way on 8 cores on 2026-12-23, on a clean clone with an empty HOME. It printed SIGNOFF OPEN for kavos, with only model_sfdr open and on `signoff/pending`, then SIGNOFF PASS for kavos_core, and exited 0. It took 1966 s of wall time and 9291 s of user and 37 s of system CPU (155 CPU-minutes) by `/usr/bin/time`.
+
+| Bench | tt | ss_cold | ff_hot | Samples at tt |
+|---|---|---|---|---|
+| sfdr | 481 | 503 | 476 | 501, 451, 524, 521, 507 |
+| model | 645 | 696 | 629 | |
+| function | 196 | 198 | 171 | |
+| transfer | 244 | 234 | 205 | |
+| settle | | 138 | | |
+| swing | 76 | 79 | 68 | |
+| noise (85 C) | 17 | 18 | 20 | |
+| offset | | | | 40 samples, 480 in all |
+
+The stage runs add up to 8077 s (135 CPU-minutes), of which the model bench took 1970 s (33 CPU-minutes). Signoff gave the faults 456 s of wall time; the kavos_core configuration, the logic bench and the flow make up most of the rest. This run was not repeated on two cores. Before the model the 2-core run took 136 CPU-minutes against 181 on 8 cores, so this run's 155 CPU-minutes on 8 cores is within 190 on two cores too, if the machine's speed is as it was. Runs on this machine have varied by more than half, so that margin is not guaranteed.
