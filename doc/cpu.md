@@ -105,3 +105,20 @@ Commit b0ea838 (the model bench at every corner, the logic and flow benches, and
 | offset | | | | 40 samples, 480 in all |
 
 The stage runs add up to 8077 s (135 CPU-minutes), of which the model bench took 1970 s (33 CPU-minutes). Signoff gave the faults 456 s of wall time; the kavos_core configuration, the logic bench and the flow make up most of the rest. This run was not repeated on two cores. Before the model the 2-core run took 136 CPU-minutes against 181 on 8 cores, so this run's 155 CPU-minutes on 8 cores is within 190 on two cores too, if the machine's speed is as it was. Runs on this machine have varied by more than half, so that margin is not guaranteed.
+
+### The same work again, 90 minutes later
+
+Commit 120d384 (the commit above with doc/cpu.md changed only) was run the same way on 8 cores on 2026-12-23, on a clean clone with an empty HOME. It ended as above: SIGNOFF OPEN for kavos with only model_sfdr open, then SIGNOFF PASS for kavos_core, with exit status 0 and the pending list's last row (`kavos:spec:model_sfdr ...`) as the last line of `.ci/run`. It took 3333 s of wall time and 15750 s of user and 61 s of system CPU (264 CPU-minutes) by `/usr/bin/time`. Every run was 1.6 to 1.9 times slower than in the run above, with nothing else running on the machine.
+
+| Bench | tt | ss_cold | ff_hot | Samples at tt |
+|---|---|---|---|---|
+| sfdr | 855 | 943 | 786 | 811, 842, 882, 827, 863 |
+| model | 1182 | 1161 | 1128 | |
+| function | 359 | 397 | 346 | |
+| transfer | 357 | 395 | 352 | |
+| settle | | 238 | | |
+| swing | 123 | 135 | 116 | |
+| noise (85 C) | 29 | 28 | 33 | |
+| offset | | | | 40 samples, 616 in all |
+
+The stage runs add up to 13801 s (230 CPU-minutes), and signoff gave the faults 802 s of wall time. So the same commit measured 155 and 264 CPU-minutes on this machine. The second is over the 190 CPU-minutes that a whole run may take on two cores, and cpu_budget is back on `signoff/pending`. The model bench is now the largest single bench (33 to 58 CPU-minutes over three corners). Its stage deck is 15 % longer than the sfdr deck, and the sfdr and model records at each corner are the same sine on the same circuit.
