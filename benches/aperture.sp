@@ -54,7 +54,7 @@ set wr_vecnames
 option numdgt = 8
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
 tran 20p 697n 0 0.25n
-rusage time
+rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)
 let out_p = v(outp)

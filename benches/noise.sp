@@ -104,6 +104,6 @@ echo "hold_up $&hold_up" >> noise.txt
 setplot tran1
 echo "gain_hold $&gain_hold" >> noise.txt
 @CAPACITORS@
-rusage time
+rusage all
 .endc
 .end

@@ -72,7 +72,7 @@ meas tran t_strobe when v(clk)=$&half rise=2
 meas tran t_q when v(q)=$&half rise=1 from=10n
 let resolve_ns = (t_q - t_strobe)*1e9
 echo "resolve_ns = $&resolve_ns"
-rusage time
+rusage all
 .endc
 
 .end

@@ -42,7 +42,7 @@ set wr_vecnames
 option numdgt = 8
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign) v(clk) v(xdut.stack)
 tran 20p 447n 0 0.1n
-rusage time
+rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)
 let out_p = v(outp)

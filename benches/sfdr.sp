@@ -41,7 +41,7 @@ set wr_vecnames
 option numdgt = 8
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign) v(vdd) i(vsupply) v(vcm_source) i(vcm) v(vhalf_source) i(vhalf)
 tran 20p 1997n 0 0.25n
-rusage time
+rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)
 let out_p = v(outp)

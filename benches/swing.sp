@@ -40,7 +40,7 @@ save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
 + v(xdut.xcore.b1p) v(xdut.xcore.t2p) v(xdut.xcore.b2p) v(xdut.xcore.xpp) v(xdut.xcore.xnp)
 + v(xdut.xcore.b1n) v(xdut.xcore.t2n) v(xdut.xcore.b2n) v(xdut.xcore.xpn) v(xdut.xcore.xnn)
 tran 20p 247n 0 0.1n
-rusage time
+rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)
 let out_p = v(outp)
