@@ -1,6 +1,18 @@
 # CPU time
 
-Each bench runs as one single-thread ngspice process, and every stage deck prints its own analysis CPU time with `rusage time`. `make cpu` (scripts/cpu_table.py) reads that figure from every run folder of a whole `signoff run signoff/kavos.toml` and sums it.
+Each bench runs as one single-thread ngspice process, and every stage deck ends with `rusage all`, which prints its analysis CPU time and its Newton iterations. `make cpu` (scripts/cpu_table.py) reads both from every run folder of a whole `signoff run signoff/kavos.toml` and sums them.
+
+## Newton iterations
+
+The CPU seconds of a run move with this machine's speed, which has varied by 1.6 to 1.9 times between runs, but the Newton iterations of the same deck and netlist do not. Compare two runs by their iterations, and read the seconds only as what that run cost. The table is made from the spec folder of a whole run:
+
+```
+python3 scripts/cpu_table.py --runs build/signoff/kavos/spec > build/cpu.md
+```
+
+It gives each run folder (corner, mismatch sample or temperature) a row with its analysis CPU seconds, its Newton iterations (`Total iterations`, which counts the operating points and every analysis of the deck) and its accepted and rejected timepoints, and a last row with the sums. A model run adds up the decks in its subfolders, every one that holds a deck or a log, and names them. A run whose log lacks the CPU time or the iteration line, or gives a garbled one, is reported as not measured, and the script then exits with status 1.
+
+The offset bench at tt (`signoff sim signoff/kavos.toml offset --corner tt --samples 0`) was run twice in a row on 2026-12-23. Both runs gave 169,715 Newton iterations, 36,530 accepted and 8732 rejected timepoints, and took 12.8 and 13.9 s of analysis CPU time. The noise bench at tt and 85 C, run once, gave 2964 iterations (2250 of them in its transient), 712 accepted and 55 rejected timepoints in 20.0 s.
 
 ## Where the time goes
 
