@@ -12,12 +12,18 @@ module kavos_bench #(
     parameter real    OFFSET = 0.0,
     parameter real    CUBIC = 0.0,
     parameter real    COMPARATOR_OFFSET = 0.0,
+    parameter real    PREVIOUS = 0.0,
+    parameter real    PAIR = 0.0,
+    parameter real    APERTURE = 0.0,
+    parameter real    APERTURE_PREVIOUS = 0.0,
+    parameter real    APERTURE_PRESENT = 0.0,
     parameter real    NOISE = 0.0,
     parameter real    VCM = 0.9,
     parameter integer SEED = 1
 );
 
     localparam real PERIOD = 6.25;
+    localparam real INPUT_STEP = PERIOD / 50.0;
     localparam real PI = 3.14159265358979323846;
 
     logic clk = 1'b0;
@@ -36,7 +42,8 @@ module kavos_bench #(
 
     kavos_model #(
         .GAIN(GAIN), .SHIFT(SHIFT), .OFFSET(OFFSET), .CUBIC(CUBIC),
-        .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .NOISE(NOISE), .VCM(VCM), .SEED(SEED)
+        .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .PREVIOUS(PREVIOUS), .PAIR(PAIR), .APERTURE(APERTURE),
+        .APERTURE_PREVIOUS(APERTURE_PREVIOUS), .APERTURE_PRESENT(APERTURE_PRESENT), .NOISE(NOISE), .VCM(VCM), .SEED(SEED)
     ) dut (
         .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cal_sign(cal_sign),
         .inp(inp), .inn(inn), .outp(outp), .outn(outn), .sign(sign), .ready(ready)
@@ -83,12 +90,17 @@ module kavos_bench #(
         end
     end
 
-    // Set the input on every clock edge
+    // Step the input every 125 ps, on a grid that holds every clock edge
     // A blocking update on the rising edge lands before track falls, which follows the edge through
-    // the sequencer's nonblocking registers, so the model holds the input of that instant.
-    always @(clk) begin
-        inp = VCM + input_half($realtime);
-        inn = VCM - input_half($realtime);
+    // the sequencer's nonblocking registers, so the model holds the input of that instant. The fine
+    // grid gives the model the input's slope at the sample.
+    initial begin
+        #1.05;
+        forever begin
+            inp = VCM + input_half($realtime);
+            inn = VCM - input_half($realtime);
+            #(INPUT_STEP);
+        end
     end
 
     function automatic real input_half(real now);

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kavos import model  # noqa: E402
+from kavos.aperture import fit_memory, input_slopes  # noqa: E402
 from kavos.benches import residue_noise  # noqa: E402
 from kavos.conversions import find_conversions  # noqa: E402
 from kavos.netlist import NetlistError  # noqa: E402
@@ -20,6 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STAGE_TEMPLATE = ROOT / "benches" / "model.sp"
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 NOISE_TEMPLATE = ROOT / "benches" / "noise.sp"
+APERTURE_DECK = ROOT / "benches" / "aperture.sp"
+APERTURE_CONVERSIONS = 13
 OFFSET_INCLUDE = ".include spice/strongarm.spice"
 STAGE_FILES = ("spice/kavos.spice", "build/sequencer.spice", "benches/stage.inc")
 SEED = 1
@@ -69,6 +72,45 @@ def sampled_noise(folder, header, netlist, netlist_text, temperature):
     return (frozen + hold) ** 0.5
 
 
+def on_netlist(deck, header, netlist):
+    """A stage deck of benches/ on this run's kit and netlist.
+
+    The includes of the project's own files point at the project, and those of the cells the
+    netlist holds give way to the header and the netlist, once, where the first of them stood.
+    """
+    lines, placed = [], False
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            path = fields[1].strip('"')
+            if path in STAGE_FILES:
+                lines.append(f'.include "{ROOT / path}"')
+                continue
+            if path.startswith("spice/"):
+                if not placed:
+                    lines += [f'.include "{header}"', f'.include "{netlist}"']
+                    placed = True
+                continue
+            raise BenchError(f"the deck includes {path}, which is neither a cell nor one of {', '.join(STAGE_FILES)}")
+        lines.append(line)
+    if not placed:
+        raise BenchError("the deck includes no cell of the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def aperture_terms(folder, header, netlist, netlist_text, vdd, temperature):
+    # benches/aperture.sp: the residue's terms in D1' and the input slope
+    deck = on_netlist(APERTURE_DECK.read_text(), header, netlist)
+    check_cells("aperture", deck, netlist_text, STAGE_FILES)
+    run_deck(folder, deck, temperature)
+    table = read_table(folder / "waves.txt")
+    conversions = find_conversions(table, vdd)
+    if len(conversions) != APERTURE_CONVERSIONS:
+        raise BenchError(f"aperture: found {len(conversions)} conversions, the deck makes {APERTURE_CONVERSIONS}")
+    slopes = input_slopes(table, conversions)
+    return fit_memory([c.residue for c in conversions], [c.d1 for c in conversions], slopes)
+
+
 def stage_conversions(folder, header, netlist, netlist_text, vdd, temperature, count):
     # the whole stage on transistors, up to the given number of conversions
     fields = model.deck_fields(model.STAGE, count)
@@ -101,6 +143,11 @@ def main(argv=None):
         offset = comparator_offset(folder / "offset", header, netlist, netlist_text, temperature)
         print(f"noise: .noise of the held network and kT/C at {temperature:g} C")
         noise = sampled_noise(folder / "noise", header, netlist, netlist_text, temperature)
+        print(f"aperture: benches/aperture.sp, vd = 0 and ramps under every pair of forced signs at {corner}")
+        memory = aperture_terms(folder / "aperture", header, netlist, netlist_text, vdd, temperature)
+        print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
+              f"k {memory.slope * 1e3:.3f}, k1 {memory.slope_previous * 1e3:.3f}, k0 {memory.slope_present * 1e3:.3f} "
+              f"mV per V/ns (S {memory.shift * 1e3:.4f} mV and offset {memory.offset * 1e3:.4f} mV of that deck, not used)")
 
         # run the whole stage and fit the model from its DC conversions and fold
         count = model.STAGE.conversions if full else model.STAGE.first_sine
@@ -118,7 +165,7 @@ def main(argv=None):
 
         # run the model on the same record, noise off, and check it got its parameters
         print("model: Icarus on the stage record, noise off")
-        quiet = model.parameters(fit, offset, 0.0, SEED)
+        quiet = model.parameters(fit, offset, 0.0, SEED, memory=memory, record=model.STAGE)
         own = model.run_model(folder / "model_32", quiet, model.STAGE, ROOT)
         model.check_parameters(model.characterise(own, model.STAGE), fit)
         _, model_record, model_figures = model.sine_figures(own, model.STAGE)
@@ -128,7 +175,7 @@ def main(argv=None):
         # run the model's 1024-point record with noise through the ideal quantizer
         print(f"model: Icarus on {model.SNDR.points} points, {model.SNDR.cycles} cycles, noise on, "
               f"{model.QUANTIZER_BITS}-bit quantizer over +/-{model.QUANTIZER_SPAN:g} V")
-        noisy = model.parameters(fit, offset, noise, SEED)
+        noisy = model.parameters(fit, offset, noise, SEED, memory=memory, record=model.STAGE)
         long = model.run_model(folder / "model_1024", noisy, model.SNDR, ROOT)
         rebuilt, clipped, sndr = model.quantized_figures(long, model.SNDR, fit)
         model.write_record(folder / "model_1024.txt", f"model rebuilt vd in V at {corner}, {model.SNDR.points} points, "
@@ -147,10 +194,13 @@ def main(argv=None):
 
     # print the figures
     print("model_* figures, comparator_offset_mv and noise_rms_mv are the model's parameters; "
-          "model_sfdr_db, model_hd3_dbc and sndr_db come from the model in Icarus")
+          "model_sfdr_db, model_hd2_dbc, model_hd3_dbc and sndr_db come from the model in Icarus")
     results = {"model_gain": fit.gain, "model_shift_v": fit.shift, "model_offset_mv": fit.offset * 1e3,
                "model_a3": fit.cubic, "comparator_offset_mv": offset * 1e3, "noise_rms_mv": noise * 1e3,
-               "model_sfdr_db": model_figures["sfdr_db"], "model_hd3_dbc": model_figures["hd3_dbc"], "sndr_db": sndr}
+               "model_m1_mv": memory.previous * 1e3, "model_m2_mv": memory.pair * 1e3, "model_k_mv_ns": memory.slope * 1e3,
+               "model_k1_mv_ns": memory.slope_previous * 1e3, "model_k0_mv_ns": memory.slope_present * 1e3,
+               "model_sfdr_db": model_figures["sfdr_db"], "model_hd2_dbc": model_figures["hd2_dbc"],
+               "model_hd3_dbc": model_figures["hd3_dbc"], "sndr_db": sndr}
     if full:
         results.update({"transistor_sfdr_db": stage_figures["sfdr_db"], "transistor_hd2_dbc": stage_figures["hd2_dbc"],
                         "transistor_hd3_dbc": stage_figures["hd3_dbc"],

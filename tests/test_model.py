@@ -247,3 +247,66 @@ def test_missing_source_fails_the_model_run(tmp_path):
     (tmp_path / "model" / "kavos.sv").unlink()
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path / "run", model.parameters(TRUE, 0.0, 0.0), model.STAGE, tmp_path)
+
+
+MEMORY = model.Memory(shift=0.0, offset=0.0, previous=-0.2e-3, pair=0.3e-3, slope=-0.5e-3,
+                      slope_previous=-5.0e-3, slope_present=-1.5e-3)
+
+
+def memory_residues(conversions, fit, memory, record):
+    # the model's equation in Python, with D1' and the exact input slope at each sample
+    shift, offset = model.static_terms(fit, memory, record)
+    start = model.T0 + record.first_sine * model.CONVERSION
+    omega = 2 * np.pi * record.frequency
+    expected, previous = [], 0.0
+    for conversion in conversions:
+        sine = conversion.sample_time >= start
+        slope = AMPLITUDE * omega * np.cos(omega * (conversion.sample_time - start)) * 1e-9 if sine else 0.0
+        d1 = conversion.d1
+        expected.append(fit.gain * conversion.vd - d1 * shift + offset + fit.cubic * conversion.vd**3
+                        + memory.previous * previous + memory.pair * d1 * previous
+                        + (memory.slope + memory.slope_previous * previous + memory.slope_present * d1) * slope)
+        previous = d1
+    return np.array(expected)
+
+
+def test_model_in_icarus_follows_the_previous_decision_and_the_slope(tmp_path):
+    print("Icarus run of the model with memory and slope terms, noise off")
+    values = model.parameters(TRUE, 0.0, 0.0, memory=MEMORY, record=model.STAGE)
+    conversions = model.run_model(tmp_path, values, model.STAGE, ROOT)
+    model.check_parameters(model.characterise(conversions, model.STAGE), TRUE)
+    residue = np.array([c.residue for c in conversions])
+    assert np.abs(residue - memory_residues(conversions, TRUE, MEMORY, model.STAGE)).max() < 5e-6
+
+
+@pytest.mark.parametrize("name, factor", [("previous", 2), ("pair", -1), ("slope_previous", 2), ("slope_previous", -1),
+                                          ("slope_present", 2), ("slope_present", -1)])
+def test_a_doubled_or_swapped_memory_term_is_seen(tmp_path, name, factor):
+    print(f"the model ran with {name} times {factor}")
+    wrong = model.Memory(**{**MEMORY.__dict__, name: getattr(MEMORY, name) * factor})
+    conversions = model.run_model(tmp_path, model.parameters(TRUE, 0.0, 0.0, memory=wrong, record=model.STAGE),
+                                  model.STAGE, ROOT)
+    residue = np.array([c.residue for c in conversions])
+    assert np.abs(residue - memory_residues(conversions, TRUE, MEMORY, model.STAGE)).max() > 5e-5
+
+
+def test_slope_term_on_the_previous_decision_makes_hd2():
+    print("D1' times the input slope puts a spur on the second harmonic")
+    conversions = synthetic_conversions(TRUE)
+    for conversion, value in zip(conversions, memory_residues(conversions, TRUE, MEMORY, model.STAGE)):
+        conversion.residue = float(value)
+    _, _, figures = model.sine_figures(conversions, model.STAGE)
+    assert figures["hd2_dbc"] > -90
+    _, _, plain = model.sine_figures(synthetic_conversions(TRUE), model.STAGE)
+    assert plain["hd2_dbc"] < -200
+
+
+def test_memory_terms_need_an_alternating_record():
+    print("a record whose DC conversions do not alternate in sign")
+    record = model.Record(warm_up=(), dc=(0.2, 0.4, -0.2, -0.4), fold=True, lead_in=1, points=32, cycles=15)
+    assert not model.alternates(record)
+    with pytest.raises(model.ModelError, match="alternate"):
+        model.parameters(TRUE, 0.0, 0.0, memory=MEMORY, record=record)
+    with pytest.raises(model.ModelError, match="record"):
+        model.parameters(TRUE, 0.0, 0.0, memory=MEMORY)
+    assert model.parameters(TRUE, 0.0, 0.0, memory=model.NO_MEMORY, record=record)["SHIFT"] == f"{TRUE.shift:.12e}"

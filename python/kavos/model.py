@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .aperture import Memory
 from .conversions import Conversion
 from .fit import FitError, fold_transfer, reconstruct
 from .spectrum import bin_powers, harmonic_dbc, sfdr_db
@@ -25,7 +26,8 @@ QUANTIZER_SPAN = 0.9
 
 BENCH_TOP = "kavos_bench"
 MODEL_SOURCES = ("model/kavos_bench.sv", "model/kavos.sv", "rtl/sequencer.sv")
-PARAMETER_NAMES = ("GAIN", "SHIFT", "OFFSET", "CUBIC", "COMPARATOR_OFFSET", "NOISE", "VCM", "SEED")
+PARAMETER_NAMES = ("GAIN", "SHIFT", "OFFSET", "CUBIC", "COMPARATOR_OFFSET", "PREVIOUS", "PAIR", "APERTURE",
+                   "APERTURE_PREVIOUS", "APERTURE_PRESENT", "NOISE", "VCM", "SEED")
 
 
 class ModelError(ValueError):
@@ -216,11 +218,41 @@ def quantized_figures(conversions, record, fit):
     return rebuilt, clipped, sndr_db(rebuilt, record.cycles)
 
 
-def parameters(fit, comparator_offset, noise, seed=1, vcm=VCM):
-    """-P values of the testbench, every real printed with a decimal point or an exponent."""
+NO_MEMORY = Memory(shift=0.0, offset=0.0, previous=0.0, pair=0.0, slope=0.0, slope_previous=0.0, slope_present=0.0)
+
+
+def alternates(record):
+    """True when every DC and fold conversion after the first follows one of the other sign, so D1' = -D1."""
+    signs = [1 if level > 0 else -1 for level in record.levels] + [1, -1] * record.fold
+    return all(level != 0 for level in record.levels) and all(a == -b for a, b in zip(signs, signs[1:]))
+
+
+def static_terms(fit, memory, record):
+    """S and offset of the model's equation that give back the fit's S and offset on this record.
+
+    Where D1' = -D1, m1 D1' + m2 D1 D1' = -m1 D1 - m2, so the fold and the DC conversions read
+    S + m1 and offset - m2.
+    """
+    if (memory.previous or memory.pair) and not alternates(record):
+        raise ModelError("the memory terms need a record whose DC and fold conversions alternate in sign")
+    return fit.shift - memory.previous, fit.offset + memory.pair
+
+
+def parameters(fit, comparator_offset, noise, seed=1, vcm=VCM, memory=NO_MEMORY, record=None):
+    """-P values of the testbench, every real printed with a decimal point or an exponent.
+
+    The fit is what the record's DC conversions and fold measure; with memory terms the equation's
+    own S and offset are set so that the same record measures the fit again.
+    """
     real = lambda value: f"{float(value):.12e}"
-    values = {"GAIN": real(fit.gain), "SHIFT": real(fit.shift), "OFFSET": real(fit.offset), "CUBIC": real(fit.cubic),
-              "COMPARATOR_OFFSET": real(comparator_offset), "NOISE": real(noise), "VCM": real(vcm), "SEED": str(int(seed))}
+    shift, offset = static_terms(fit, memory, record) if record is not None else (fit.shift, fit.offset)
+    if record is None and (memory.previous or memory.pair):
+        raise ModelError("the memory terms need the record that the fit came from")
+    values = {"GAIN": real(fit.gain), "SHIFT": real(shift), "OFFSET": real(offset), "CUBIC": real(fit.cubic),
+              "COMPARATOR_OFFSET": real(comparator_offset), "PREVIOUS": real(memory.previous), "PAIR": real(memory.pair),
+              "APERTURE": real(memory.slope), "APERTURE_PREVIOUS": real(memory.slope_previous),
+              "APERTURE_PRESENT": real(memory.slope_present), "NOISE": real(noise), "VCM": real(vcm),
+              "SEED": str(int(seed))}
     if fit.gain <= 0 or noise < 0:
         raise ModelError(f"gain {fit.gain:g} and noise {noise:g} must be positive")
     return values
