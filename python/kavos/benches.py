@@ -36,6 +36,7 @@ def function(table, vdd, report):
     _expect(conversions, 16)
     vd, residue, d1 = _arrays(conversions)
     transfer = fit_transfer(vd, residue, d1)
+    slopes = half_gains(vd, residue, d1)
     trusted = GAIN_RANGE[0] <= transfer.gain <= GAIN_RANGE[1] and SHIFT_RANGE[0] <= transfer.shift <= SHIFT_RANGE[1]
     rebuilt = reconstruct(residue, d1, transfer)
 
@@ -49,7 +50,9 @@ def function(table, vdd, report):
         good += ok
         report(f"{conversion.vd:8.4f} {conversion.residue:10.4f} {conversion.d1:3d} {conversion.ready_pulses:5d} "
                f"{value:10.4f} {error * 1e3:9.2f} {'good' if ok else 'bad'}")
-    return {"fit_gain": transfer.gain, "fit_shift_v": transfer.shift, "good": good}
+    return {"fit_gain": transfer.gain, "fit_shift_v": transfer.shift, "good": good,
+            "gain": [slopes["positive"], slopes["negative"]], "shift_v": transfer.shift,
+            "offset_mv": transfer.offset * 1e3}
 
 
 def transfer(table, vdd, report):
