@@ -8,7 +8,7 @@ from pathlib import Path
 
 FINISHED = "Simulation executed from .control section"
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
-BENCHES = ["function", "transfer", "sfdr", "settle", "noise", "offset", "swing", "model"]
+BENCHES = ["function", "sfdr", "settle", "noise", "offset", "swing", "model"]
 # the model bench runs three decks, each in a folder of its own
 MODEL_DECKS = ["stage", "offset", "noise"]
 

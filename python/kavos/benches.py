@@ -55,18 +55,6 @@ def function(table, vdd, report):
             "offset_mv": transfer.offset * 1e3}
 
 
-def transfer(table, vdd, report):
-    conversions = find_conversions(table, vdd)
-    _expect(conversions, 16)
-    vd, residue, d1 = _arrays(conversions)
-    fitted = fit_transfer(vd, residue, d1)
-    slopes = half_gains(vd, residue, d1)
-    for conversion in conversions:
-        report(f"vd {conversion.vd:8.4f} V  residue {conversion.residue:8.4f} V  D1 {conversion.d1:+d}")
-    return {"gain": [slopes["positive"], slopes["negative"]], "shift_v": fitted.shift,
-            "offset_mv": fitted.offset * 1e3}
-
-
 def sfdr_record(table, vdd, report):
     conversions = find_conversions(table, vdd)
     _expect(conversions, SFDR_DC + SFDR_FOLD + SFDR_LEAD_IN + SFDR_POINTS)
@@ -163,6 +151,6 @@ def _from_waves(measure, *required):
 
 
 WAVE_SIGNALS = ("time", "src_p", "src_n", "out_p", "out_n", "trk", "ready", "sign")
-BENCHES = {"function": _from_waves(function), "transfer": _from_waves(transfer),
+BENCHES = {"function": _from_waves(function),
            "sfdr": _from_waves(sfdr, "v_supply", "i_supply", "v_vcm", "i_vcm", "v_vhalf", "i_vhalf"),
            "settle": _from_waves(settle, "clk", "stack"), "swing": _from_waves(swing, *STACK_NODES)}

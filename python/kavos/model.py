@@ -69,7 +69,7 @@ class Record:
 
 # Two warm-up conversions are left out of the fit, because the first conversions after reset read up to
 # 0.5 mV off in the direction of D1. The four magnitudes a half run in an order that is the same read
-# backwards, so that what drift is left does not follow |vd| into a3 (transfer.sp is ordered likewise).
+# backwards, so that what drift is left does not follow |vd| into a3.
 STAGE = Record(warm_up=(0.5, -0.5), dc=(0.1875, -0.75, 0.5625, -0.375, 0.375, -0.5625, 0.75, -0.1875),
                fold=True, lead_in=1, points=32, cycles=15)
 # 479 cycles: odd and prime to 1024, next to the 480 of 9.375 MHz

@@ -1,61 +1,0 @@
-kavos transfer: eight DC conversions in each sign half
-.include spice/kavos.spice
-.include spice/kavos_core.spice
-.include spice/bootstrap_switch.spice
-.include spice/vcm_switch.spice
-.include spice/strongarm.spice
-.include spice/nonoverlap.spice
-.include build/sequencer.spice
-.include benches/stage.inc
-
-* KLU runs these long transients about 1.7 times faster; the noise bench cannot use it
-.option klu
-
-* timing: reset leaves between clock edges, conversion k starts at t0 + k tc
-.param t0 = 44.75n tc = 50n
-
-* supply ramp, reset, no forced sign
-Vsupply vdd 0 PWL(0 0 10n {vdd})
-Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
-Vcal cal_source 0 0
-Vcalsign cal_sign_source 0 0
-
-* half the differential input, 50 mV to 750 mV in each half, interleaved
-* Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
-Vdc dc_half 0 PWL(0 0
-+ {t0+0*tc+1n} 0       {t0+0*tc+2n} 0.025
-+ {t0+1*tc+1n} 0.025   {t0+1*tc+2n} -0.375
-+ {t0+2*tc+1n} -0.375  {t0+2*tc+2n} 0.125
-+ {t0+3*tc+1n} 0.125   {t0+3*tc+2n} -0.275
-+ {t0+4*tc+1n} -0.275  {t0+4*tc+2n} 0.225
-+ {t0+5*tc+1n} 0.225   {t0+5*tc+2n} -0.175
-+ {t0+6*tc+1n} -0.175  {t0+6*tc+2n} 0.325
-+ {t0+7*tc+1n} 0.325   {t0+7*tc+2n} -0.075
-+ {t0+8*tc+1n} -0.075  {t0+8*tc+2n} 0.075
-+ {t0+9*tc+1n} 0.075   {t0+9*tc+2n} -0.325
-+ {t0+10*tc+1n} -0.325 {t0+10*tc+2n} 0.175
-+ {t0+11*tc+1n} 0.175  {t0+11*tc+2n} -0.225
-+ {t0+12*tc+1n} -0.225 {t0+12*tc+2n} 0.275
-+ {t0+13*tc+1n} 0.275  {t0+13*tc+2n} -0.125
-+ {t0+14*tc+1n} -0.125 {t0+14*tc+2n} 0.375
-+ {t0+15*tc+1n} 0.375  {t0+15*tc+2n} -0.025)
-Bsp src_p 0 V = {vcm} + v(dc_half)
-Bsn src_n 0 V = {vcm} - v(dc_half)
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt = 8
-save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
-tran 20p 847n 0 0.25n
-rusage time
-let src_p = v(src_p)
-let src_n = v(src_n)
-let out_p = v(outp)
-let out_n = v(outn)
-let trk = v(xdut.trk)
-let ready = v(ready)
-let sign = v(sign)
-wrdata waves.txt src_p src_n out_p out_n trk ready sign
-.endc
-.end
