@@ -71,8 +71,8 @@ DESCRIPTIONS = {
 PRINTED = [
     ("sfdr", "gain_dc", "G, mean slope of the halves over four DC conversions", "V/V", 1.0),
     ("sfdr", "shift_v", "S, from vd = 0 converted once each way", "mV", 1e3),
-    ("transfer", "shift_v", "S, least-squares fit of 16 DC conversions", "mV", 1e3),
-    ("transfer", "offset_mv", "residue offset, same fit", "mV", 1.0),
+    ("function", "shift_v", "S, least-squares fit of 16 DC conversions", "mV", 1e3),
+    ("function", "offset_mv", "residue offset, same fit", "mV", 1.0),
     ("sfdr", "hd3_dbc", "third harmonic of the rebuilt sine", "dBc", 1.0),
     ("sfdr", "power_mw", "supply power, sine input", "mW", 1.0),
     ("sfdr", "ref_power_mw", "power drawn from vcm and vhalf", "mW", 1.0),
@@ -487,16 +487,16 @@ def sfdr_part(spec_folder, rows, corners):
     return png, corner, sfdr, path
 
 
-def transfer_part(spec_folder, rows, corners):
-    # plot the transfer bench's DC conversions
+def function_part(spec_folder, rows, corners):
+    # plot the function bench's DC conversions
     figure, axes = plt.subplots(figsize=(6, 3.6))
     sources = []
     for corner, color in zip(corners, ("tab:blue", "tab:red", "tab:green", "tab:purple")):
-        path = Path(spec_folder) / "transfer" / corner / "waves.txt"
+        path = Path(spec_folder) / "function" / corner / "waves.txt"
         report(f"reading {path}")
         conversions = find_conversions(read_table(path, required=benches.WAVE_SIGNALS), corners[corner])
         if len(conversions) != 16:
-            raise DatasheetError(f"{path}: {len(conversions)} conversions, the transfer deck makes 16")
+            raise DatasheetError(f"{path}: {len(conversions)} conversions, the function deck makes 16")
         vd = np.array([c.vd for c in conversions])
         residue = np.array([c.residue for c in conversions])
         d1 = np.array([c.d1 for c in conversions])
@@ -513,7 +513,7 @@ def transfer_part(spec_folder, rows, corners):
     axes.axvline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("input vd (V)")
     axes.set_ylabel("residue r (V)")
-    axes.set_title("residue of the 16 DC conversions of the transfer bench", fontsize=9)
+    axes.set_title("residue of the 16 DC conversions of the function bench", fontsize=9)
     axes.legend(fontsize=6, ncol=3, loc="upper left")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -590,10 +590,10 @@ def plots_part(spec_folder, rows, corners, run, plot_folder, reason=None):
               f"({sfdr:.2f} dB), with G and S measured in the same run on the extracted core. Source: {shown(path)} "
               f"of the {run}.", ""]
 
-    png, sources = transfer_part(spec_folder, rows, corners)
-    images["transfer_residue.png"] = png
-    lines += ["![Residue against the input](transfer_residue.png)", "",
-              f"The residue of the 16 DC conversions of the transfer bench against the input, both halves at every "
+    png, sources = function_part(spec_folder, rows, corners)
+    images["function_residue.png"] = png
+    lines += ["![Residue against the input](function_residue.png)", "",
+              f"The residue of the 16 DC conversions of the function bench against the input, both halves at every "
               f"corner, on the extracted core. Source: waves.txt under {shown(sources[0].parent.parent)} of the "
               f"{run}.", ""]
 

@@ -2,12 +2,15 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
+from kavos.waves import WaveError  # noqa: E402
+from synthetic import stage_record, write_table  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = "* The cells of bench {bench}\n* kavos_core, extracted by Magic\n.subckt kavos_core inp inn\n.ends\n"
@@ -19,7 +22,7 @@ def make_run(folder, values="datasheet_values.csv"):
     spec = folder / "kavos" / "spec"
     spec.mkdir(parents=True)
     shutil.copy(CASES / values, spec / "values.csv")
-    for bench in ("function", "sfdr", "transfer", "settle", "swing"):
+    for bench in ("function", "sfdr", "settle", "swing"):
         for corner in ("tt", "ss_cold", "ff_hot"):
             (spec / bench / corner).mkdir(parents=True)
             (spec / bench / corner / "cells.spice").write_text(EXTRACTED.format(bench=bench))
@@ -80,7 +83,7 @@ def test_table_rows_and_order(tmp_path):
     assert len(names) == 20
     assert names.index("core_gain") < names.index("model_sfdr")
     gain = lines[names.index("gain")]
-    assert "| 1.8 to 2 | 1.9, 1.92 | 1.85, 1.86 | 1.95, 2.01 | 1.85 | 1.91 | 2.01 | V/V | extracted | transfer | not met |" in gain
+    assert "| 1.8 to 2 | 1.9, 1.92 | 1.85, 1.86 | 1.95, 2.01 | 1.85 | 1.91 | 2.01 | V/V | extracted | function | not met |" in gain
     assert "test run" in table
 
 
@@ -193,3 +196,72 @@ def test_waves_of_another_run_fail():
     datasheet.agree(77.17041, 77.1704, "sfdr at ss_cold")
     with pytest.raises(DatasheetError, match="sfdr at ss_cold"):
         datasheet.agree(76.9, 77.1704, "sfdr at ss_cold")
+
+
+# half gains of datasheet_values.csv, positive half first
+GAINS = {"tt": (1.90, 1.92), "ss_cold": (1.85, 1.86), "ff_hot": (1.95, 2.01)}
+FUNCTION_VD = 2 * np.array([0.010, -0.025, 0.050, -0.080, 0.110, -0.140, 0.170, -0.200,
+                            0.230, -0.260, 0.290, -0.320, 0.350, -0.375, 0.390, -0.400])
+
+
+def write_function_waves(spec, gains=GAINS):
+    # write each corner's function record with the half gains values.csv holds
+    d1 = np.where(FUNCTION_VD > 0, 1, -1)
+    for corner, (positive, negative) in gains.items():
+        residue = np.where(d1 > 0, positive, negative) * FUNCTION_VD - d1 * 0.64 + 0.002
+        write_table(spec / "function" / corner / "waves.txt", stage_record(FUNCTION_VD, residue, d1))
+
+
+def test_function_residue_plots_at_every_corner(tmp_path):
+    print("function records whose half gains match values.csv")
+    run = make_run(tmp_path)
+    spec = run / "kavos" / "spec"
+    write_function_waves(spec)
+    corners, rows = datasheet.read_rows(run)
+    png, sources = datasheet.function_part(spec, rows, corners)
+    assert png.startswith(b"\x89PNG") and len(png) < datasheet.PLOT_BYTES
+    assert sources == [spec / "function" / corner / "waves.txt" for corner in corners]
+
+
+def test_function_residue_of_another_run_fails(tmp_path):
+    print("function records with the halves swapped at ss_cold")
+    run = make_run(tmp_path)
+    spec = run / "kavos" / "spec"
+    write_function_waves(spec, dict(GAINS, ss_cold=(1.86, 1.85)))
+    corners, rows = datasheet.read_rows(run)
+    with pytest.raises(DatasheetError, match="gain at ss_cold"):
+        datasheet.function_part(spec, rows, corners)
+
+
+@pytest.mark.parametrize("waves", [None, "garbled_waves.txt"])
+def test_bad_function_waves_fail(tmp_path, waves):
+    print(f"function waves at ff_hot: {waves or 'missing'}")
+    run = make_run(tmp_path)
+    spec = run / "kavos" / "spec"
+    write_function_waves(spec)
+    (spec / "function" / "ff_hot" / "waves.txt").unlink()
+    if waves:
+        shutil.copy(CASES / waves, spec / "function" / "ff_hot" / "waves.txt")
+    corners, rows = datasheet.read_rows(run)
+    with pytest.raises(WaveError):
+        datasheet.function_part(spec, rows, corners)
+
+
+def test_printed_fit_comes_from_the_function_bench(tmp_path):
+    print("shift_v and offset_mv from the function bench's post.log")
+    spec = tmp_path / "spec"
+    logs = {"function": "shift_v = 0.63318\noffset_mv = -1.55449\n",
+            "sfdr": "gain_dc = 1.866\nshift_v = 0.6335\nhd3_dbc = -84.1\npower_mw = 0.454\nref_power_mw = 0.0306\n",
+            "settle": "tau_ns = 0.316\n",
+            "noise": "ktc_snr_db = 82.6\nhold_snr_db = 76.0\n"}
+    for bench, text in logs.items():
+        (spec / bench / ("tt_temp_85" if bench == "noise" else "tt")).mkdir(parents=True)
+        (spec / bench / ("tt_temp_85" if bench == "noise" else "tt") / "post.log").write_text(text)
+    table = datasheet.printed_table(spec, {"tt": 1.8}, "test run")
+    assert "| S, least-squares fit of 16 DC conversions | function | 633.2 | mV |" in table
+    assert "| residue offset, same fit | function | -1.554 | mV |" in table
+
+    # a function log without the fit
+    (spec / "function" / "tt" / "post.log").write_text("good = 16\n")
+    with pytest.raises(DatasheetError, match="printed no shift_v"):
+        datasheet.printed_table(spec, {"tt": 1.8}, "test run")
