@@ -30,7 +30,7 @@ The plan of kavos was reviewed before any circuit was drawn, by working concrete
    * - The gain was estimated as 2 Cs/(Cs + Cout), which ignores that Cout is charged to the input during track. The middle node carries 80 to 145 fF, and S and the residue range were never estimated.
      - erodes the gain margin
      - G = 1 + k with k the stacked path gain, the middle node held to 150 fF, S about 0.68 V and a residue of about +/-0.85 V stated.
-     - ``transfer`` bench at every corner, printing the gain of each half and ``shift_v``
+     - ``function`` bench at every corner, printing the gain of each half and ``shift_v``
    * - A comparator that resolves late in decide, or sits at mid-level, could be read differently by separate pos and neg registers, so both or neither close.
      - breaks the function on rare conversions
      - One flip-flop samples the decision. pos and neg are loaded from its two outputs half a period later, and pos against neg is one of the break-before-make pairs.
@@ -130,7 +130,7 @@ The first runs of the stage on the extracted core, and the gaps measured at the 
    * - The extracted wiring puts about 86 fF on outp and outn, so the output trim of 77 fF took the output load to about 200 fF, and the core's gain fell to 1.830 at ff_hot against the 1.80 row.
      - erodes the gain margin
      - The output trim is now 3.6 um square, about 26 fF, so that wiring, trim and both comparators stay near the planned 150 fF. The core's gain is 1.855 to 1.876.
-     - ``core`` in ``signoff/kavos_core.toml`` at every corner; ``transfer`` on the extracted core
+     - ``core`` in ``signoff/kavos_core.toml`` at every corner; ``function`` on the extracted core
    * - The benches stepped the DC input 0.24 ns before the clock edge that ends hold, and the residue is read just after that edge. The open samplers and the drawn input wiring couple about 0.6 % of the step onto the held output, so the settle bench read 5.46 mV on the extracted core at ss_cold.
      - the settling row measured the bench
      - Every DC step starts 1 ns into track. The sfdr sine still moves through hold.

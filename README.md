@@ -56,7 +56,7 @@ The table above is from the last whole run before the model, logic and flow benc
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, KLayout with its Python module (`$PYTHON_EXE` is used where it is set), Magic, Netgen and the `signoff` tool on the path. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has rows on `signoff/pending`.
 
-Run the main job, the function bench at the typical corner, which prints each of its sixteen conversions:
+Run the main job, the function bench at the typical corner, which prints each of its sixteen conversions, the gain of each sign half, and S and the residue offset from its least-squares fit:
 
 ```
 make function

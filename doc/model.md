@@ -85,7 +85,7 @@ Two things keep the model's SFDR high. The model has no even-order term, while t
 
 ## The model fault
 
-`tests/faults/comparator_pair_load.patch` draws the strongarm's input pair twenty times larger (w=66 l=0.7). Both comparators on outp and outn, the sign comparator and the SAR's, then load the stacked output with their extra gate capacitance, so G and S fall. It is the `comparator_pair_load` fault of `signoff/kavos.toml`, caught by the gain row. In a patched copy, the transfer bench at tt gave half gains of 1.7819 and 1.7872 V/V against the 1.80 limit.
+`tests/faults/comparator_pair_load.patch` draws the strongarm's input pair twenty times larger (w=66 l=0.7). Both comparators on outp and outn, the sign comparator and the SAR's, then load the stacked output with their extra gate capacitance, so G and S fall. It is the `comparator_pair_load` fault of `signoff/kavos.toml`, caught by the gain row. In a patched copy of the tree of commit fd55806, `signoff sim signoff/kavos.toml function --corner tt --samples 0` of 2026-12-23 gave half gains of 1.78169 and 1.78169 V/V against the 1.80 limit. The same command on the project gave 1.86611 and 1.86612 V/V.
 
 `make model-fault` copies the tracked files into `build/model_fault/patched`, applies the patch, and runs the model's characterisation at tt there and on the project. Its run of 2026-12-23 printed:
 
