@@ -24,7 +24,7 @@ Vcalsign cal_sign_source 0 PWL(@CALSIGN@)
 * half the differential input: DC conversions for G, offset and a3, vd = 0 twice for S, then the sine
 * Each DC step starts 1 ns into track, after the last residue is read, because the open samplers couple an input step onto the held output.
 Vdc dc_half 0 PWL(@DC@)
-Vsine dc_half sine_half SIN(0 0.4 {fin} {t0+first*tc})
+Vsine sine_half dc_half SIN(0 0.4 {fin} {t0+first*tc})
 Bsp src_p 0 V = {vcm} + v(sine_half)
 Bsn src_n 0 V = {vcm} - v(sine_half)
 

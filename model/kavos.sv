@@ -4,7 +4,7 @@
 
 // Stage and comparator
 // The residue follows
-//   r = G vd - D1 S + offset + a3 vd^3 + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + n,
+//   r = G vd - D1 S + offset + a3 vd^3 + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1 + k2 vd^2) dvd/dt + n,
 // where vd is the input held at the end of track, dvd/dt its slope there in V/ns, D1 the sign
 // register, D1' the previous conversion's D1 (0 after reset), and n the sampled noise drawn once a
 // conversion, to one part in 1e6 of its rms. The D1' and slope terms are the sampling instant's
@@ -21,6 +21,7 @@ module kavos_model #(
     parameter real    APERTURE = 0.0,            // k, V per V/ns
     parameter real    APERTURE_PREVIOUS = 0.0,   // k1, V per V/ns
     parameter real    APERTURE_PRESENT = 0.0,    // k0, V per V/ns
+    parameter real    APERTURE_SQUARE = 0.0,     // k2, V per V^2 V/ns
     parameter real    NOISE = 0.0,               // rms of the residue, V
     parameter real    VCM = 0.9,
     parameter integer SEED = 1
@@ -76,7 +77,8 @@ module kavos_model #(
         present = sign ? 1.0 : -1.0;
         residue = GAIN * held - present * SHIFT + OFFSET + CUBIC * held * held * held
                   + PREVIOUS * previous + PAIR * present * previous
-                  + (APERTURE + APERTURE_PREVIOUS * previous + APERTURE_PRESENT * present) * slope
+                  + (APERTURE + APERTURE_PREVIOUS * previous + APERTURE_PRESENT * present
+                     + APERTURE_SQUARE * held * held) * slope
                   + NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
         previous = present;
     end

@@ -17,6 +17,7 @@ module kavos_bench #(
     parameter real    APERTURE = 0.0,
     parameter real    APERTURE_PREVIOUS = 0.0,
     parameter real    APERTURE_PRESENT = 0.0,
+    parameter real    APERTURE_SQUARE = 0.0,
     parameter real    NOISE = 0.0,
     parameter real    VCM = 0.9,
     parameter integer SEED = 1
@@ -43,7 +44,8 @@ module kavos_bench #(
     kavos_model #(
         .GAIN(GAIN), .SHIFT(SHIFT), .OFFSET(OFFSET), .CUBIC(CUBIC),
         .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .PREVIOUS(PREVIOUS), .PAIR(PAIR), .APERTURE(APERTURE),
-        .APERTURE_PREVIOUS(APERTURE_PREVIOUS), .APERTURE_PRESENT(APERTURE_PRESENT), .NOISE(NOISE), .VCM(VCM), .SEED(SEED)
+        .APERTURE_PREVIOUS(APERTURE_PREVIOUS), .APERTURE_PRESENT(APERTURE_PRESENT),
+        .APERTURE_SQUARE(APERTURE_SQUARE), .NOISE(NOISE), .VCM(VCM), .SEED(SEED)
     ) dut (
         .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cal_sign(cal_sign),
         .inp(inp), .inn(inn), .outp(outp), .outn(outn), .sign(sign), .ready(ready)

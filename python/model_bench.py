@@ -22,7 +22,7 @@ STAGE_TEMPLATE = ROOT / "benches" / "model.sp"
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 NOISE_TEMPLATE = ROOT / "benches" / "noise.sp"
 APERTURE_DECK = ROOT / "benches" / "aperture.sp"
-APERTURE_CONVERSIONS = 13
+APERTURE_CONVERSIONS = 19
 OFFSET_INCLUDE = ".include spice/strongarm.spice"
 STAGE_FILES = ("spice/kavos.spice", "build/sequencer.spice", "benches/stage.inc")
 SEED = 1
@@ -108,7 +108,7 @@ def aperture_terms(folder, header, netlist, netlist_text, vdd, temperature):
     if len(conversions) != APERTURE_CONVERSIONS:
         raise BenchError(f"aperture: found {len(conversions)} conversions, the deck makes {APERTURE_CONVERSIONS}")
     slopes = input_slopes(table, conversions)
-    return fit_memory([c.residue for c in conversions], [c.d1 for c in conversions], slopes)
+    return fit_memory([c.residue for c in conversions], [c.d1 for c in conversions], slopes, [c.vd for c in conversions])
 
 
 def stage_conversions(folder, header, netlist, netlist_text, vdd, temperature, count):
@@ -147,7 +147,9 @@ def main(argv=None):
         memory = aperture_terms(folder / "aperture", header, netlist, netlist_text, vdd, temperature)
         print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
               f"k {memory.slope * 1e3:.3f}, k1 {memory.slope_previous * 1e3:.3f}, k0 {memory.slope_present * 1e3:.3f} "
-              f"mV per V/ns (S {memory.shift * 1e3:.4f} mV and offset {memory.offset * 1e3:.4f} mV of that deck, not used)")
+              f"mV per V/ns, k2 {memory.slope_square * 1e3:.3f} mV per V^2 V/ns (S {memory.shift * 1e3:.4f} mV, "
+              f"offset {memory.offset * 1e3:.4f} mV, gain {memory.gain:.5f} and |vd| term {memory.even * 1e3:.4f} mV/V "
+              f"of that deck, not used)")
 
         # run the whole stage and fit the model from its DC conversions and fold
         count = model.STAGE.conversions if full else model.STAGE.first_sine
@@ -199,6 +201,7 @@ def main(argv=None):
                "model_a3": fit.cubic, "comparator_offset_mv": offset * 1e3, "noise_rms_mv": noise * 1e3,
                "model_m1_mv": memory.previous * 1e3, "model_m2_mv": memory.pair * 1e3, "model_k_mv_ns": memory.slope * 1e3,
                "model_k1_mv_ns": memory.slope_previous * 1e3, "model_k0_mv_ns": memory.slope_present * 1e3,
+               "model_k2_mv_ns": memory.slope_square * 1e3,
                "model_sfdr_db": model_figures["sfdr_db"], "model_hd2_dbc": model_figures["hd2_dbc"],
                "model_hd3_dbc": model_figures["hd3_dbc"], "sndr_db": sndr}
     if full:

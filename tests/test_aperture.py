@@ -5,61 +5,76 @@ from kavos.aperture import fit_memory, input_slopes
 from kavos.conversions import Conversion
 from kavos.fit import FitError
 
-SIGNS = [1, 1, -1, -1] * 4
-SLOPES = [0.0] + [[0.0, 0.04, -0.04][i % 3] for i in range(1, 13)]
+# the deck's record: a lead-in, twelve conversions near vd = 0, then six at +/-0.5 V
+SIGNS = [1, 1, -1, -1] * 3 + [1] + [1, -1, -1, 1, 1, -1]
+SLOPES = [0.0] + [[0.0, 0.04, -0.04][i % 3] for i in range(1, 13)] + [0.04, 0.04, 0.0, 0.0, -0.04, -0.04]
+LEVELS = [0.0] * 13 + [0.5, -0.5, -0.5, 0.5, 0.5, -0.5]
 TRUE = dict(shift=0.648, offset=-0.6e-3, previous=-0.06e-3, pair=-0.01e-3,
-            slope=-0.48, slope_previous=-5.3e-3, slope_present=-1.1e-3)
+            slope=-0.48, slope_previous=-5.3e-3, slope_present=-1.1e-3, gain=1.87, even=0.2e-3, slope_square=14e-3)
 
 
-def residues(d1, slope, terms=TRUE):
-    d1, slope = np.array(d1, dtype=float), np.array(slope)
+def residues(d1, slope, vd, terms=TRUE):
+    d1, slope, vd = np.array(d1, dtype=float), np.array(slope), np.array(vd)
     previous = np.r_[1.0, d1[:-1]]
     return (-d1 * terms["shift"] + terms["offset"] + terms["previous"] * previous + terms["pair"] * d1 * previous
-            + slope * (terms["slope"] + terms["slope_previous"] * previous + terms["slope_present"] * d1))
+            + slope * (terms["slope"] + terms["slope_previous"] * previous + terms["slope_present"] * d1)
+            + terms["gain"] * vd + terms["even"] * np.abs(vd) + terms["slope_square"] * vd**2 * slope)
 
 
 def test_known_terms_come_back():
-    d1 = SIGNS[:13]
-    fitted = fit_memory(residues(d1, SLOPES), d1, SLOPES)
+    print("every term of a known residue")
+    fitted = fit_memory(residues(SIGNS, SLOPES, LEVELS), SIGNS, SLOPES, LEVELS)
     for name, value in TRUE.items():
         assert getattr(fitted, name) == pytest.approx(value, rel=1e-6, abs=1e-12)
 
 
 def test_sign_and_factor_of_two_are_seen():
-    d1 = SIGNS[:13]
+    print("a swapped k1, a doubled k0 and a swapped k2")
     swapped = dict(TRUE, slope_previous=-TRUE["slope_previous"])
     doubled = dict(TRUE, slope_present=2 * TRUE["slope_present"])
-    assert fit_memory(residues(d1, SLOPES, swapped), d1, SLOPES).slope_previous == pytest.approx(5.3e-3, rel=1e-6)
-    assert fit_memory(residues(d1, SLOPES, doubled), d1, SLOPES).slope_present == pytest.approx(-2.2e-3, rel=1e-6)
+    square = dict(TRUE, slope_square=-TRUE["slope_square"])
+    assert fit_memory(residues(SIGNS, SLOPES, LEVELS, swapped), SIGNS, SLOPES, LEVELS).slope_previous == pytest.approx(5.3e-3, rel=1e-6)
+    assert fit_memory(residues(SIGNS, SLOPES, LEVELS, doubled), SIGNS, SLOPES, LEVELS).slope_present == pytest.approx(-2.2e-3, rel=1e-6)
+    assert fit_memory(residues(SIGNS, SLOPES, LEVELS, square), SIGNS, SLOPES, LEVELS).slope_square == pytest.approx(-14e-3, rel=1e-6)
 
 
 def test_previous_and_present_are_told_apart():
-    # the same size of term on the previous or on the present decision must land on its own term
-    d1 = SIGNS[:13]
-    on_previous = fit_memory(residues(d1, SLOPES, dict(TRUE, slope_previous=3e-3, slope_present=0.0)), d1, SLOPES)
-    on_present = fit_memory(residues(d1, SLOPES, dict(TRUE, slope_previous=0.0, slope_present=3e-3)), d1, SLOPES)
+    print("the same term on the previous or on the present decision")
+    on_previous = fit_memory(residues(SIGNS, SLOPES, LEVELS, dict(TRUE, slope_previous=3e-3, slope_present=0.0)), SIGNS, SLOPES, LEVELS)
+    on_present = fit_memory(residues(SIGNS, SLOPES, LEVELS, dict(TRUE, slope_previous=0.0, slope_present=3e-3)), SIGNS, SLOPES, LEVELS)
     assert on_previous.slope_previous == pytest.approx(3e-3) and abs(on_previous.slope_present) < 1e-12
     assert on_present.slope_present == pytest.approx(3e-3) and abs(on_present.slope_previous) < 1e-12
 
 
+def test_slope_square_and_present_slope_are_told_apart():
+    print("k2 vd^2 dvd/dt against k0 D1 dvd/dt")
+    only_square = fit_memory(residues(SIGNS, SLOPES, LEVELS, dict(TRUE, slope_present=0.0)), SIGNS, SLOPES, LEVELS)
+    only_present = fit_memory(residues(SIGNS, SLOPES, LEVELS, dict(TRUE, slope_square=0.0)), SIGNS, SLOPES, LEVELS)
+    assert abs(only_square.slope_present) < 1e-12 and only_square.slope_square == pytest.approx(14e-3)
+    assert abs(only_present.slope_square) < 1e-12 and only_present.slope_present == pytest.approx(-1.1e-3)
+
+
 def test_missing_combination_fails():
-    d1 = SIGNS[:13]
-    flat = [0.0] * 13
+    print("no slopes, a short record, no conversions away from zero")
+    flat = [0.0] * len(SIGNS)
     with pytest.raises(FitError, match="pairs of signs and slopes"):
-        fit_memory(residues(d1, flat), d1, flat)
+        fit_memory(residues(SIGNS, flat, LEVELS), SIGNS, flat, LEVELS)
     with pytest.raises(FitError, match="differ in length"):
-        fit_memory(residues(d1, SLOPES)[:-1], d1, SLOPES)
+        fit_memory(residues(SIGNS, SLOPES, LEVELS)[:-1], SIGNS, SLOPES, LEVELS)
+    with pytest.raises(FitError, match="lack a slope"):
+        fit_memory(residues(SIGNS[:13], SLOPES[:13], LEVELS[:13]), SIGNS[:13], SLOPES[:13], LEVELS[:13])
 
 
 def test_garbled_sign_fails():
-    d1 = list(SIGNS[:13])
+    print("a D1 of 0")
+    d1 = list(SIGNS)
     d1[4] = 0
     with pytest.raises(FitError, match="D1 must be"):
-        fit_memory(residues(SIGNS[:13], SLOPES), d1, SLOPES)
+        fit_memory(residues(SIGNS, SLOPES, LEVELS), d1, SLOPES, LEVELS)
 
 
 def test_input_slope_of_a_ramp():
-    # vd rises at 40 mV/ns, then falls at 20 mV/ns
+    print("vd rises at 40 mV/ns, then falls at 20 mV/ns")
     time = np.linspace(0, 20e-9, 2001)
     vd = np.where(time < 10e-9, 0.04e9 * time, 0.4 - 0.02e9 * (time - 10e-9))
     table = {"time": time, "src_p": 0.9 + vd / 2, "src_n": 0.9 - vd / 2}

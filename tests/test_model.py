@@ -250,22 +250,26 @@ def test_missing_source_fails_the_model_run(tmp_path):
 
 
 MEMORY = model.Memory(shift=0.0, offset=0.0, previous=-0.2e-3, pair=0.3e-3, slope=-0.5e-3,
-                      slope_previous=-5.0e-3, slope_present=-1.5e-3)
+                      slope_previous=-5.0e-3, slope_present=-1.5e-3, slope_square=14e-3)
 
 
 def memory_residues(conversions, fit, memory, record):
-    # the model's equation in Python, with D1' and the exact input slope at each sample
+    # the model's equation in Python, with D1' and the input's slope over the half nanosecond before each sample
     shift, offset = model.static_terms(fit, memory, record)
     start = model.T0 + record.first_sine * model.CONVERSION
     omega = 2 * np.pi * record.frequency
+    window = 0.5e-9
     expected, previous = [], 0.0
     for conversion in conversions:
         sine = conversion.sample_time >= start
-        slope = AMPLITUDE * omega * np.cos(omega * (conversion.sample_time - start)) * 1e-9 if sine else 0.0
+        now = conversion.sample_time - start
+        before = max(now - window, 0.0)
+        slope = AMPLITUDE * (np.sin(omega * now) - np.sin(omega * before)) / ((now - before) * 1e9) if sine else 0.0
         d1 = conversion.d1
         expected.append(fit.gain * conversion.vd - d1 * shift + offset + fit.cubic * conversion.vd**3
                         + memory.previous * previous + memory.pair * d1 * previous
-                        + (memory.slope + memory.slope_previous * previous + memory.slope_present * d1) * slope)
+                        + (memory.slope + memory.slope_previous * previous + memory.slope_present * d1
+                           + memory.slope_square * conversion.vd**2) * slope)
         previous = d1
     return np.array(expected)
 
@@ -276,11 +280,12 @@ def test_model_in_icarus_follows_the_previous_decision_and_the_slope(tmp_path):
     conversions = model.run_model(tmp_path, values, model.STAGE, ROOT)
     model.check_parameters(model.characterise(conversions, model.STAGE), TRUE)
     residue = np.array([c.residue for c in conversions])
-    assert np.abs(residue - memory_residues(conversions, TRUE, MEMORY, model.STAGE)).max() < 5e-6
+    assert np.abs(residue - memory_residues(conversions, TRUE, MEMORY, model.STAGE)).max() < 1e-7
 
 
 @pytest.mark.parametrize("name, factor", [("previous", 2), ("pair", -1), ("slope_previous", 2), ("slope_previous", -1),
-                                          ("slope_present", 2), ("slope_present", -1)])
+                                          ("slope_present", 2), ("slope_present", -1),
+                                          ("slope_square", 2), ("slope_square", -1)])
 def test_a_doubled_or_swapped_memory_term_is_seen(tmp_path, name, factor):
     print(f"the model ran with {name} times {factor}")
     wrong = model.Memory(**{**MEMORY.__dict__, name: getattr(MEMORY, name) * factor})

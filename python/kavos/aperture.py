@@ -9,6 +9,8 @@ from .waves import value_at
 
 SLOPE_WINDOW = 0.5e-9
 COMBINATIONS = 12
+NEAR_ZERO = 0.1
+LEVEL = 0.5
 
 
 @dataclass
@@ -20,6 +22,9 @@ class Memory:
     slope: float
     slope_previous: float
     slope_present: float
+    gain: float = 0.0
+    even: float = 0.0
+    slope_square: float = 0.0
 
 
 def input_slopes(table, conversions, window=SLOPE_WINDOW):
@@ -32,26 +37,34 @@ def input_slopes(table, conversions, window=SLOPE_WINDOW):
     return np.array(slopes)
 
 
-def fit_memory(residue, d1, slope):
-    """Fit r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt.
+def fit_memory(residue, d1, slope, vd):
+    """Fit r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + g vd + e |vd| + k2 vd^2 dvd/dt.
 
-    D1' is the decision of the conversion before, so the first conversion only leads in.
+    D1' is the decision of the conversion before, so the first conversion only leads in. The
+    conversions near vd = 0 carry the decision terms; those away from it carry g, e and k2.
     """
-    residue, d1, slope = (np.asarray(values, dtype=float) for values in (residue, d1, slope))
-    if not (len(residue) == len(d1) == len(slope)):
-        raise FitError("residue, D1 and slope differ in length")
+    residue, d1, slope, vd = (np.asarray(values, dtype=float) for values in (residue, d1, slope, vd))
+    if not (len(residue) == len(d1) == len(slope) == len(vd)):
+        raise FitError("residue, D1, slope and vd differ in length")
     if np.any((d1 != 1) & (d1 != -1)):
         raise FitError("D1 must be +1 or -1")
     present, previous = d1[1:], d1[:-1]
-    rate = slope[1:]
+    rate, level = slope[1:], vd[1:]
 
-    # every pair of signs must meet every slope, or the terms cannot be told apart
+    # every pair of signs must meet every slope near vd = 0, or the terms cannot be told apart
     moving = np.sign(np.round(rate, 6))
-    seen = {(p, q, s) for p, q, s in zip(previous, present, moving)}
+    near = np.abs(level) < NEAR_ZERO
+    seen = {(p, q, s) for p, q, s in zip(previous[near], present[near], moving[near])}
     if len(seen) < COMBINATIONS:
-        raise FitError(f"the conversions meet {len(seen)} of the {COMBINATIONS} pairs of signs and slopes")
+        raise FitError(f"the conversions near vd = 0 meet {len(seen)} of the {COMBINATIONS} pairs of signs and slopes")
+
+    # each side of zero needs both slopes and a level at rest away from zero
+    for side in (1, -1):
+        away = {s for s, v in zip(moving, level) if side * v > LEVEL / 2}
+        if away != {-1.0, 0.0, 1.0}:
+            raise FitError(f"the conversions at vd {'+' if side > 0 else '-'}{LEVEL:g} V lack a slope or a level at rest")
 
     design = np.column_stack([-present, np.ones_like(rate), previous, present * previous,
-                              rate, rate * previous, rate * present])
+                              rate, rate * previous, rate * present, level, np.abs(level), level**2 * rate])
     terms, *_ = np.linalg.lstsq(design, residue[1:], rcond=None)
     return Memory(*(float(term) for term in terms))

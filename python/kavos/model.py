@@ -27,7 +27,7 @@ QUANTIZER_SPAN = 0.9
 BENCH_TOP = "kavos_bench"
 MODEL_SOURCES = ("model/kavos_bench.sv", "model/kavos.sv", "rtl/sequencer.sv")
 PARAMETER_NAMES = ("GAIN", "SHIFT", "OFFSET", "CUBIC", "COMPARATOR_OFFSET", "PREVIOUS", "PAIR", "APERTURE",
-                   "APERTURE_PREVIOUS", "APERTURE_PRESENT", "NOISE", "VCM", "SEED")
+                   "APERTURE_PREVIOUS", "APERTURE_PRESENT", "APERTURE_SQUARE", "NOISE", "VCM", "SEED")
 
 
 class ModelError(ValueError):
@@ -251,7 +251,7 @@ def parameters(fit, comparator_offset, noise, seed=1, vcm=VCM, memory=NO_MEMORY,
     values = {"GAIN": real(fit.gain), "SHIFT": real(shift), "OFFSET": real(offset), "CUBIC": real(fit.cubic),
               "COMPARATOR_OFFSET": real(comparator_offset), "PREVIOUS": real(memory.previous), "PAIR": real(memory.pair),
               "APERTURE": real(memory.slope), "APERTURE_PREVIOUS": real(memory.slope_previous),
-              "APERTURE_PRESENT": real(memory.slope_present), "NOISE": real(noise), "VCM": real(vcm),
+              "APERTURE_PRESENT": real(memory.slope_present), "APERTURE_SQUARE": real(memory.slope_square), "NOISE": real(noise), "VCM": real(vcm),
               "SEED": str(int(seed))}
     if fit.gain <= 0 or noise < 0:
         raise ModelError(f"gain {fit.gain:g} and noise {noise:g} must be positive")
