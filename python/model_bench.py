@@ -148,8 +148,9 @@ def main(argv=None):
         print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
               f"k {memory.slope * 1e3:.3f}, k1 {memory.slope_previous * 1e3:.3f}, k0 {memory.slope_present * 1e3:.3f} "
               f"mV per V/ns, k2 {memory.slope_square * 1e3:.3f} mV per V^2 V/ns (S {memory.shift * 1e3:.4f} mV, "
-              f"offset {memory.offset * 1e3:.4f} mV, gain {memory.gain:.5f} and |vd| term {memory.even * 1e3:.4f} mV/V "
-              f"of that deck, not used)")
+              f"offset {memory.offset * 1e3:.4f} mV, gain {memory.gain:.5f}, |vd| term {memory.even * 1e3:.4f} mV/V, "
+              f"vd dvd/dt term {memory.slope_level * 1e3:.3f} mV per V V/ns and |dvd/dt| term "
+              f"{memory.slope_size * 1e3:.3f} mV per V/ns of that deck, not used)")
 
         # run the whole stage and fit the model from its DC conversions and fold
         count = model.STAGE.conversions if full else model.STAGE.first_sine

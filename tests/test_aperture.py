@@ -10,7 +10,8 @@ SIGNS = [1, 1, -1, -1] * 3 + [1] + [1, -1, -1, 1, 1, -1]
 SLOPES = [0.0] + [[0.0, 0.04, -0.04][i % 3] for i in range(1, 13)] + [0.04, 0.04, 0.0, 0.0, -0.04, -0.04]
 LEVELS = [0.0] * 13 + [0.5, -0.5, -0.5, 0.5, 0.5, -0.5]
 TRUE = dict(shift=0.648, offset=-0.6e-3, previous=-0.06e-3, pair=-0.01e-3,
-            slope=-0.48, slope_previous=-5.3e-3, slope_present=-1.1e-3, gain=1.87, even=0.2e-3, slope_square=14e-3)
+            slope=-0.48, slope_previous=-5.3e-3, slope_present=-1.1e-3, gain=1.87, even=0.2e-3, slope_square=14e-3,
+            slope_level=-7e-3, slope_size=8e-3)
 
 
 def residues(d1, slope, vd, terms=TRUE):
@@ -18,7 +19,8 @@ def residues(d1, slope, vd, terms=TRUE):
     previous = np.r_[1.0, d1[:-1]]
     return (-d1 * terms["shift"] + terms["offset"] + terms["previous"] * previous + terms["pair"] * d1 * previous
             + slope * (terms["slope"] + terms["slope_previous"] * previous + terms["slope_present"] * d1)
-            + terms["gain"] * vd + terms["even"] * np.abs(vd) + terms["slope_square"] * vd**2 * slope)
+            + terms["gain"] * vd + terms["even"] * np.abs(vd) + terms["slope_square"] * vd**2 * slope
+            + terms["slope_level"] * vd * slope + terms["slope_size"] * np.abs(slope))
 
 
 def test_known_terms_come_back():
@@ -52,6 +54,17 @@ def test_slope_square_and_present_slope_are_told_apart():
     only_present = fit_memory(residues(SIGNS, SLOPES, LEVELS, dict(TRUE, slope_square=0.0)), SIGNS, SLOPES, LEVELS)
     assert abs(only_square.slope_present) < 1e-12 and only_square.slope_square == pytest.approx(14e-3)
     assert abs(only_present.slope_square) < 1e-12 and only_present.slope_present == pytest.approx(-1.1e-3)
+
+
+@pytest.mark.parametrize("name", ["slope_level", "slope_size"])
+def test_terms_of_the_level_ramps_stay_off_the_decision_terms(name):
+    print(f"{name} alone on the ramps at +/-0.5 V")
+    terms = dict(TRUE, **{name: 0.0})
+    plain = fit_memory(residues(SIGNS, SLOPES, LEVELS, terms), SIGNS, SLOPES, LEVELS)
+    fitted = fit_memory(residues(SIGNS, SLOPES, LEVELS), SIGNS, SLOPES, LEVELS)
+    assert fitted.slope_present == pytest.approx(plain.slope_present, abs=1e-12)
+    assert fitted.previous == pytest.approx(plain.previous, abs=1e-12)
+    assert getattr(fitted, name) == pytest.approx(TRUE[name]) and getattr(plain, name) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_missing_combination_fails():

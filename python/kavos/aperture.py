@@ -25,6 +25,8 @@ class Memory:
     gain: float = 0.0
     even: float = 0.0
     slope_square: float = 0.0
+    slope_level: float = 0.0
+    slope_size: float = 0.0
 
 
 def input_slopes(table, conversions, window=SLOPE_WINDOW):
@@ -38,10 +40,13 @@ def input_slopes(table, conversions, window=SLOPE_WINDOW):
 
 
 def fit_memory(residue, d1, slope, vd):
-    """Fit r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + g vd + e |vd| + k2 vd^2 dvd/dt.
+    """Fit r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt
+             + g vd + e |vd| + (k2 vd^2 + kv vd) dvd/dt + ka |dvd/dt|.
 
     D1' is the decision of the conversion before, so the first conversion only leads in. The
-    conversions near vd = 0 carry the decision terms; those away from it carry g, e and k2.
+    conversions near vd = 0 carry the decision terms; those away from it carry g, e, k2, kv and ka.
+    Without kv and ka, the ramps at +/-0.5 V, where D1 follows the input and D1' is the same on
+    every ramp, would pass their own terms in vd dvd/dt and |dvd/dt| to k0 and m1.
     """
     residue, d1, slope, vd = (np.asarray(values, dtype=float) for values in (residue, d1, slope, vd))
     if not (len(residue) == len(d1) == len(slope) == len(vd)):
@@ -65,6 +70,7 @@ def fit_memory(residue, d1, slope, vd):
             raise FitError(f"the conversions at vd {'+' if side > 0 else '-'}{LEVEL:g} V lack a slope or a level at rest")
 
     design = np.column_stack([-present, np.ones_like(rate), previous, present * previous,
-                              rate, rate * previous, rate * present, level, np.abs(level), level**2 * rate])
+                              rate, rate * previous, rate * present, level, np.abs(level), level**2 * rate,
+                              level * rate, np.abs(rate)])
     terms, *_ = np.linalg.lstsq(design, residue[1:], rcond=None)
     return Memory(*(float(term) for term in terms))
