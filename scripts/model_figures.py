@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ["model_gain", "model_shift_v", "model_offset_mv", "model_a3", "comparator_offset_mv", "noise_rms_mv",
-           "model_sfdr_db", "sndr_db"]
+FIGURES = ["model_gain", "model_shift_v", "model_offset_mv", "model_a3", "model_m1_mv", "model_k1_mv_ns", "model_k0_mv_ns",
+           "model_k2_mv_ns", "comparator_offset_mv", "noise_rms_mv", "model_sfdr_db", "model_hd2_dbc", "model_hd3_dbc", "sndr_db"]
 LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 

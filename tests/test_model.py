@@ -315,3 +315,18 @@ def test_memory_terms_need_an_alternating_record():
     with pytest.raises(model.ModelError, match="record"):
         model.parameters(TRUE, 0.0, 0.0, memory=MEMORY)
     assert model.parameters(TRUE, 0.0, 0.0, memory=model.NO_MEMORY, record=record)["SHIFT"] == f"{TRUE.shift:.12e}"
+
+
+def test_aperture_deck_moves_onto_the_run_netlist():
+    print("benches/aperture.sp with the run's header and netlist in place of its cell includes")
+    deck = model_bench.on_netlist((ROOT / "benches" / "aperture.sp").read_text(), Path("/run/header.spice"), Path("/run/cells.spice"))
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes[:3] == [f'.include "{ROOT / "spice/kavos.spice"}"', '.include "/run/header.spice"',
+                            '.include "/run/cells.spice"']
+    assert f'.include "{ROOT / "build/sequencer.spice"}"' in includes
+    assert not any("kavos_core.spice" in line or "strongarm.spice" in line for line in includes)
+    assert len(includes) == 2 + len(model_bench.STAGE_FILES)
+    with pytest.raises(model_bench.BenchError, match="neither a cell"):
+        model_bench.on_netlist(".include other/deck.inc\n.include spice/strongarm.spice\n", Path("h"), Path("n"))
+    with pytest.raises(model_bench.BenchError, match="no cell"):
+        model_bench.on_netlist(".include benches/stage.inc\n", Path("h"), Path("n"))

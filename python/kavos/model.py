@@ -245,14 +245,17 @@ def parameters(fit, comparator_offset, noise, seed=1, vcm=VCM, memory=NO_MEMORY,
     own S and offset are set so that the same record measures the fit again.
     """
     real = lambda value: f"{float(value):.12e}"
-    shift, offset = static_terms(fit, memory, record) if record is not None else (fit.shift, fit.offset)
-    if record is None and (memory.previous or memory.pair):
+    if record is not None:
+        shift, offset = static_terms(fit, memory, record)
+    elif memory.previous or memory.pair:
         raise ModelError("the memory terms need the record that the fit came from")
+    else:
+        shift, offset = fit.shift, fit.offset
     values = {"GAIN": real(fit.gain), "SHIFT": real(shift), "OFFSET": real(offset), "CUBIC": real(fit.cubic),
               "COMPARATOR_OFFSET": real(comparator_offset), "PREVIOUS": real(memory.previous), "PAIR": real(memory.pair),
               "APERTURE": real(memory.slope), "APERTURE_PREVIOUS": real(memory.slope_previous),
-              "APERTURE_PRESENT": real(memory.slope_present), "APERTURE_SQUARE": real(memory.slope_square), "NOISE": real(noise), "VCM": real(vcm),
-              "SEED": str(int(seed))}
+              "APERTURE_PRESENT": real(memory.slope_present), "APERTURE_SQUARE": real(memory.slope_square),
+              "NOISE": real(noise), "VCM": real(vcm), "SEED": str(int(seed))}
     if fit.gain <= 0 or noise < 0:
         raise ModelError(f"gain {fit.gain:g} and noise {noise:g} must be positive")
     return values

@@ -18,9 +18,9 @@ The whole CI run of commit 5c3f2b1 (2026-12-23, extracted core, 8 cores) ran the
 
 The transistor records at reltol = 1e-5 (copies of the sfdr deck of the CI run of 2026-12-23, run by hand) gave 83.0 dB at tt and 76.8 dB at ss_cold, against 83.1 and 77.2 dB at 1e-4, so the spurs are the circuit's and not the solver's. A regression of the ss_cold record's error on candidate terms, for diagnosis only, put most of it on D1' dvd/dt, where D1' is the previous conversion's decision: the sampling instant moves by about 3 ps with the previous shift direction. Because D1' D1 follows the input at twice its frequency, that term makes HD2.
 
-## Attempt 2, measured but not yet in the model
+## Attempt 2: the previous decision and the input slope
 
-benches/aperture.sp converts vd = 0 and ramps of +40 and -40 mV/ns through the sample (near the full-scale sine's 47 mV/ns at its zero crossing) under every pair of previous and present forced decisions, twelve conversions after a lead-in. python/kavos/aperture.py fits r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt. The runs (`signoff sim signoff/kavos.toml aperture --corner C`, 2026-12-23, extracted core, 176 s of analysis at ss_cold) gave:
+benches/aperture.sp converts vd = 0 and ramps of +40 and -40 mV/ns through the sample (near the full-scale sine's 47 mV/ns at its zero crossing) under every pair of previous and present forced decisions, twelve conversions after a lead-in. python/kavos/aperture.py fits r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt. Run by hand before the model took the terms (`signoff sim signoff/kavos.toml aperture --corner C`, 2026-12-23, extracted core, 176 s of analysis at ss_cold), it gave:
 
 | Corner | k1 (mV per V/ns) | k0 (mV per V/ns) | m1 (mV) | m2 (mV) |
 |---|---|---|---|---|
@@ -28,8 +28,20 @@ benches/aperture.sp converts vd = 0 and ramps of +40 and -40 mV/ns through the s
 | ss_cold | -5.34 | -1.09 | -0.058 | -0.010 |
 | ff_hot | -1.78 | -0.53 | -0.083 | 0.020 |
 
-The fit leaves at most 0.042 mV at ss_cold. A Python estimate of the model with these terms added (not the Icarus model, and not run by the model bench) gives 85.1 dB at tt (transistors 83.2) and 78.9 dB at ss_cold with the a3 of the transfer bench (transistors 77.2), both within 3 dB, against 92.6 and 84.3 dB without them.
+The model bench now runs the aperture deck at its corner and gives these terms to model/kavos.sv, which takes D1' from its own last conversion and dvd/dt from its input over the half nanosecond before the sample. Runs of `signoff sim signoff/kavos.toml model --corner C --samples 0` of 2026-12-23 on the tree of commit a40c11a (extracted core):
 
-## Next
+| Corner | Transistor SFDR | Model SFDR | sfdr_error_db | Transistor HD2, HD3 | Model HD2, HD3 |
+|---|---|---|---|---|---|
+| tt | 83.17 dB | 85.07 dB | 1.91 | -83.17, -84.06 dBc | -85.07, -90.89 dBc |
+| ff_hot | 81.90 dB | 88.72 dB | 6.83 | -87.71, -81.90 dBc | -89.14, -88.72 dBc |
 
-Add D1' and the input slope to model/kavos.sv with these four parameters, run benches/aperture.sp from the model bench at each corner, and record the model bench's figures at all three corners as attempt 2.
+The model's HD2 now lies within 2 dB of the transistors' at both corners, and tt is met. ss_cold was not run with this attempt. At ff_hot the transistors' largest spur is HD3, which the model's a3 (static, from the DC conversions) puts 6.8 dB too low, so the row is missed there.
+
+## Cause of the dynamic HD3
+
+Each side's sampling instant moves with that side's input. In the differential residue the part of that movement that is odd in the input cancels, and the even part leaves vd^2 dvd/dt, which makes HD3. For diagnosis only, the difference between the ff_hot transistor record of attempt 2 and the model's equation evaluated on the same conversions was regressed on candidate terms, with the linear terms (dvd/dt and the input at the read time) taken up as well. A term k2 vd^2 dvd/dt with k2 = 14.5 mV per V^2 V/ns takes the model's HD3 from -89.0 to -83.5 dBc (transistors -81.9), and at tt k2 = 13.8 takes it from -91.6 to -83.6 dBc (transistors -84.1). No model parameter was taken from that regression.
+
+## Attempt 3: the slope term in vd^2
+
+The aperture deck gains six conversions that pass +0.5 V and -0.5 V at the sample, at rest and on ramps of the same shape as the others (so the feedthrough of the input moving in hold is the same), with D1 the sign of the input. The fit adds g vd + e |vd| + k2 vd^2 dvd/dt, and the model takes k2. The deck runs 997 ns in place of 697 ns.
+
