@@ -134,3 +134,24 @@ Commit 120d384 (the commit above with doc/cpu.md changed only) was run the same 
 | offset | | | | 40 samples, 616 in all |
 
 The stage runs add up to 13801 s (230 CPU-minutes), and signoff gave the faults 802 s of wall time. So the same commit measured 155 and 264 CPU-minutes on this machine. The second is over the 190 CPU-minutes that a whole run may take on two cores, and cpu_budget is back on `signoff/pending`. The model bench is now the largest single bench (33 to 58 CPU-minutes over three corners). Its stage deck is 15 % longer than the sfdr deck, and the sfdr and model records at each corner are the same sine on the same circuit.
+
+### Under two cores, with the aperture deck in the model bench
+
+Commit 27580b4 (the gain row on the function bench, the transfer deck removed, the model bench running benches/aperture.sp at every corner, and every deck printing `rusage all`) was run with `HOME=(an empty folder) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh clone in an empty folder, with a copy of shared/ beside it, on the 8-core machine of this session, on 2026-12-23. `make model-fault` ran on the other six cores (`taskset -c 2-7`) during its first 25 minutes, and nothing else ran. Both configurations ended in SIGNOFF PASS (kavos: spec 16 of 16 items, faults 3 of 3; kavos_core: 6 passed), and `.ci/run` exited 0. It took 4454 s of wall time (74 minutes, against 100) and 7857 s of user and 47 s of system CPU (132 CPU-minutes).
+
+Each bench's runs, read by `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec` (61 of 61 runs measured) and, for the faults, from their own spec folders under build/signoff/kavos/faults:
+
+| Bench | Runs | Analysis CPU seconds | Newton iterations |
+|---|---|---|---|
+| sfdr | 3 corners, 5 samples at tt | 3488 | 1,527,078 |
+| model (aperture, noise, offset and stage decks) | 3 corners | 2118 | 1,473,658 |
+| function | 3 corners | 529 | 243,149 |
+| offset | 40 samples at tt | 451 | 6,903,471 |
+| swing | 3 corners | 153 | 76,801 |
+| settle | ss_cold | 92 | 49,709 |
+| noise | 3 corners at 85 C | 44 | 8,838 |
+| fault comparator_pair_load (function) | 3 corners | 532 | 247,146 |
+| fault shift_swapped (function) | tt | 169 | 80,846 |
+| all | 65 | 7576 | 10,610,696 |
+
+The model bench's three runs took 733, 721 and 664 s at tt, ss_cold and ff_hot (486,093, 515,887 and 471,678 iterations); the sfdr runs took 368 to 526 s each. The spec check of kavos took 3801 s of wall time, its faults 543 s, and the kavos_core configuration about 100 s. The rest of the 132 CPU-minutes is the unit tests, synthesis, the flow, Icarus and the layout checks, which cpu_table.py does not read. The earlier 2-core run of commit 214195a (71 minutes) had the transfer bench and no model, logic or flow bench. cpu_budget leaves `signoff/pending` on this run.

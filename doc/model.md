@@ -74,42 +74,55 @@ signoff sim signoff/kavos.toml model --corner tt --out build/model_tt
 
 With `KAVOS_MODEL_PART=characterise` in the environment (or `--part characterise`), the stage deck stops after the fold and the bench prints the model's figures but no transistor SFDR. The offset, noise and aperture decks run as in the whole bench, and the stage deck's 33 conversions of the sine record are left out.
 
-## Results at tt
+## Results
 
-From `signoff sim signoff/kavos.toml model --corner tt` of 2026-12-23, on the tree of commit 3bae492. The stage deck took 628 s of analysis CPU time and the offset and noise decks 40 s together.
+From the model bench in the CI run of commit 27580b4 on 2026-12-23 under two cores (extracted core; every figure but the transistor ones is the model's). The bench took 733, 721 and 664 s of analysis CPU time at tt, ss_cold and ff_hot, its aperture deck 173, 183 and 172 s of that.
 
-| Figure | tt |
-|---|---|
-| model_gain | 1.86649 |
-| model_shift_v | 0.633467 V |
-| model_offset_mv | -1.5615 mV |
-| model_a3 | 0.000275 V/V^3 |
-| comparator_offset_mv | 0.037 mV |
-| noise_rms_mv | 0.1746 mV |
-| model_sfdr_db (model_hd3_dbc) | 92.55 dB (-92.55 dBc) |
-| transistor_sfdr_db | 83.17 dB (HD2 -83.17 dBc, HD3 -84.06 dBc) |
-| sfdr_error_db | 9.38 dB, against at most 3 dB |
-| sndr_db | 65.95 dB, no residue clipped |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_gain (V/V) | 1.86667 | 1.87656 | 1.85456 |
+| model_shift_v (V) | 0.633518 | 0.648397 | 0.616767 |
+| model_offset_mv | -1.5615 | -0.6452 | -2.4197 |
+| model_a3 (V/V^3) | 0.0000804 | -0.000150 | 0.000359 |
+| model_m1_mv | -0.0600 | -0.0428 | -0.0710 |
+| model_m2_mv | -0.0112 | -0.0209 | 0.0068 |
+| model_k1_mv_ns (mV per V/ns) | -2.816 | -5.446 | -1.621 |
+| model_k0_mv_ns (mV per V/ns) | -0.606 | -0.837 | -0.547 |
+| model_k2_mv_ns (mV per V^2 V/ns) | 13.06 | 6.95 | 21.15 |
+| comparator_offset_mv | 0.0366 | 0.0364 | 0.0372 |
+| noise_rms_mv | 0.1746 | 0.1146 | 0.1860 |
+| model_sfdr_db | 84.57 | 78.27 | 79.83 |
+| model HD2, HD3 (dBc) | -84.57, -84.89 | -78.27, -90.49 | -90.52, -79.83 |
+| transistor_sfdr_db | 83.00 | 76.95 | 81.81 |
+| transistor HD2, HD3 (dBc) | -83.13, -83.00 | -76.95, -80.96 | -86.94, -81.81 |
+| sfdr_error_db (row model_sfdr, at most 3) | 1.58 | 1.32 | 1.97 |
+| sndr_db (row model_sndr, stretch, at least 60) | 65.78 | 65.71 | 65.61 |
 
-The model misses model_sfdr at tt by 6.4 dB, so the row stays on `signoff/pending`. ss_cold and ff_hot were not run.
-
-Two things keep the model's SFDR high. The model has no even-order term, while the transistor record's largest spur is HD2. And the model's a3 rests on the difference between the fold's S and the S that the DC conversions see. With S fitted along with G, offset and a3, the same eight conversions give S = 633.377 mV (0.090 mV below the fold) and a3 = 0.000619, which predicts HD3 at -85.5 dBc. With these eight inputs, 0.1 mV of S moves a3 by 0.00038, so the fold's S sets the fitted a3 more than the curvature does. The bench prints the fit with S free on a line of its own, for comparison, and uses the fold's S as the SAR calibrates it. No parameter was fitted to the sine record.
+model_sfdr is met at every corner. The model's largest spur is the transistors' largest spur at each corner: HD2 at ss_cold, HD3 at ff_hot, and at tt HD2 and HD3 lie within 0.4 dB of each other in both records. At ss_cold the model's HD3 is 9.5 dB below the transistors', so that corner is matched on HD2 alone. The first two attempts and the choice of terms are in doc/notes/model_sfdr_attempts.md.
 
 ## The model fault
 
 `tests/faults/comparator_pair_load.patch` draws the strongarm's input pair twenty times larger (w=66 l=0.7). Both comparators on outp and outn, the sign comparator and the SAR's, then load the stacked output with their extra gate capacitance, so G and S fall. It is the `comparator_pair_load` fault of `signoff/kavos.toml`, caught by the gain row. In a patched copy of the tree of commit fd55806, `signoff sim signoff/kavos.toml function --corner tt --samples 0` of 2026-12-23 gave half gains of 1.78169 and 1.78169 V/V against the 1.80 limit. The same command on the project gave 1.86611 and 1.86612 V/V.
 
-`make model-fault` copies the tracked files into `build/model_fault/patched`, applies the patch, and runs the model's characterisation at tt there and on the project. Its run of 2026-12-23 printed:
+`make model-fault` copies the tracked files into `build/model_fault/patched`, applies the patch, and runs the model's characterisation at tt there and on the project. Its run of 2026-12-23 on the tree of commit 27580b4 (extracted core) printed:
 
 | Figure | Project | With the fault |
 |---|---|---|
-| model_gain | 1.86649 | 1.7952 |
-| model_shift_v | 0.633467 V | 0.576641 V |
+| model_gain | 1.86667 | 1.79534 |
+| model_shift_v | 0.633518 V | 0.576681 V |
 | model_offset_mv | -1.5615 mV | -1.21668 mV |
-| model_a3 | 0.000275 | -0.00929 |
+| model_a3 | 0.0000804 | -0.00945 |
+| model_m1_mv | -0.0600 mV | -0.0486 mV |
+| model_k1_mv_ns | -2.816 | 3.123 |
+| model_k0_mv_ns | -0.606 | 1.712 |
+| model_k2_mv_ns | 13.06 | 65.97 |
 | comparator_offset_mv | 0.0366 mV | 0.0893 mV |
 | noise_rms_mv | 0.1746 mV | 0.1662 mV |
-| model_sfdr_db | 92.55 dB | 61.61 dB |
-| sndr_db | 65.95 dB | 60.09 dB |
+| model_sfdr_db | 84.57 dB | 60.89 dB |
+| model_hd2_dbc | -84.57 dBc | -87.49 dBc |
+| model_hd3_dbc | -84.89 dBc | -60.89 dBc |
+| sndr_db | 65.78 dB | 59.64 dB |
 
-The fault also bends the transfer: a3 is -0.0093 with the fold's S and 0.024 with S free.
+The project column gives the same G, S, offset and a3 as the whole model bench at tt in the CI run of commit 27580b4. With the fault, the larger comparator pair also changes the sampling instant's terms, and k2 grows five times.
+
+The fault also bends the transfer: a3 is -0.0094 with the fold's S and 0.024 with S free.

@@ -28,7 +28,7 @@ benches/aperture.sp converts vd = 0 and ramps of +40 and -40 mV/ns through the s
 | ss_cold | -5.34 | -1.09 | -0.058 | -0.010 |
 | ff_hot | -1.78 | -0.53 | -0.083 | 0.020 |
 
-The model bench now runs the aperture deck at its corner and gives these terms to model/kavos.sv, which takes D1' from its own last conversion and dvd/dt from its input over the half nanosecond before the sample. Runs of `signoff sim signoff/kavos.toml model --corner C --samples 0` of 2026-12-23 on the tree of commit a40c11a (extracted core):
+The model bench now runs the aperture deck at its corner and gives these terms to model/kavos.sv, which takes D1' from its own last conversion and dvd/dt from its input over the half nanosecond before the sample. Runs of `signoff sim signoff/kavos.toml model --corner C --samples 0` of 2026-12-23 (extracted core), at ff_hot on a clone of commit a40c11a and at tt on the working tree that was then committed as a40c11a:
 
 | Corner | Transistor SFDR | Model SFDR | sfdr_error_db | Transistor HD2, HD3 | Model HD2, HD3 |
 |---|---|---|---|---|---|
@@ -45,3 +45,14 @@ Each side's sampling instant moves with that side's input. In the differential r
 
 The aperture deck gains six conversions that pass +0.5 V and -0.5 V at the sample, at rest and on ramps of the same shape as the others (so the feedthrough of the input moving in hold is the same), with D1 the sign of the input. The fit adds g vd + e |vd| + k2 vd^2 dvd/dt, and the model takes k2. The deck runs 997 ns in place of 697 ns.
 
+The fit first took all its terms from the eighteen conversions jointly, without kv and ka. At ff_hot (`signoff sim signoff/kavos.toml model --corner ff_hot --samples 0` on a clone of commit 183e0e9, 2026-12-23) that gave k2 = 21.1 mV per V^2 V/ns, but it moved m1 from -0.083 to -0.022 mV and k0 from -0.53 to -1.83 mV per V/ns, because on the ramps at +/-0.5 V the present decision follows the input and the previous one is the same on every ramp. The model then read 79.25 dB against 81.81 dB on transistors (2.55 dB), with its HD2 at -95.9 dBc against -86.9. With the terms kv vd dvd/dt and ka |dvd/dt| in the fit, m1 and k0 came back to -0.071 mV and -0.55 mV per V/ns. kv and ka were added to the model's ff_hot record in Python (not in the Icarus model) as a check: they put HD2 at -77 dBc, against -86.9 on transistors, so the model leaves them out. That choice was made after this comparison with the ff_hot transistor record. The fits were redone from the saved waves of the aperture and stage decks of the ff_hot and ss_cold runs and of an aperture run at tt, with the model run again in Icarus, before the whole run below (at tt 0.97 dB, with the stage record of attempt 2; at ss_cold 1.32 dB; at ff_hot 1.97 dB).
+
+The CI run of commit 27580b4 on 2026-12-23 under two cores ran the final fit at every corner (extracted core, doc/model.md):
+
+| Corner | Transistor SFDR | Model SFDR | sfdr_error_db | Transistor HD2, HD3 | Model HD2, HD3 |
+|---|---|---|---|---|---|
+| tt | 83.00 dB | 84.57 dB | 1.58 | -83.13, -83.00 dBc | -84.57, -84.89 dBc |
+| ss_cold | 76.95 dB | 78.27 dB | 1.32 | -76.95, -80.96 dBc | -78.27, -90.49 dBc |
+| ff_hot | 81.81 dB | 79.83 dB | 1.97 | -86.94, -81.81 dBc | -90.52, -79.83 dBc |
+
+model_sfdr is met at every corner. The model's HD3 at ss_cold lies 9.5 dB below the transistors', where k2 is smallest (6.9 mV per V^2 V/ns); that corner's SFDR is set by HD2 in both. The transistor record at tt moved from 83.17 to 83.00 dB between attempt 2 and this run, whose sine starts with the other sign. Its S moved by 0.05 mV with it, because the second fold conversion is read just after the clock edge that ends hold (doc/notes/residue_read_instant.md).
