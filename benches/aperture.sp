@@ -1,4 +1,4 @@
-kavos aperture: vd = 0 and ramps of either slope through the sample under every pair of forced signs, then ramps at +/-0.5 V
+kavos aperture: levels of +/-0.7 V and ramps of either slope through vd = 0 under every pair of forced signs, each twice
 .include spice/kavos.spice
 .include spice/kavos_core.spice
 .include spice/bootstrap_switch.spice
@@ -18,55 +18,71 @@ kavos aperture: vd = 0 and ramps of either slope through the sample under every 
 Vsupply vdd 0 PWL(0 0 10n {vdd})
 Vrst rst_source 0 PWL(0 0 40.9n 0 41n {vdd})
 
-* force D1 in the order + + - - from the lead-in on, so that after it each conversion
-* meets one of the four pairs of previous and present sign with each slope (+, -, 0) once;
-* the six conversions at +/-0.5 V that follow take the sign of their input
+* force D1 from the lead-in on. After it come eight groups of three: a conversion at
+* vd = +0.7 or -0.7 V with D1 the sign of its input, then two at vd = 0 with D1 forced.
+* Across the groups each pair of previous and present sign meets each slope twice at
+* vd = 0, once after a level and once after vd = 0, so the previous input is not always
+* near zero; each level is met at rest and on both slopes.
 Vcal cal_source 0 PWL(0 0 {t0+0.5n} 0 {t0+0.6n} {vdd})
 Vcalsign cal_sign_source 0 PWL(0 {vdd}
-+ {t0+2*tc+0.5n} {vdd} {t0+2*tc+0.6n} 0
-+ {t0+4*tc+0.5n} 0 {t0+4*tc+0.6n} {vdd}
-+ {t0+6*tc+0.5n} {vdd} {t0+6*tc+0.6n} 0
-+ {t0+8*tc+0.5n} 0 {t0+8*tc+0.6n} {vdd}
-+ {t0+10*tc+0.5n} {vdd} {t0+10*tc+0.6n} 0
-+ {t0+12*tc+0.5n} 0 {t0+12*tc+0.6n} {vdd}
-+ {t0+14*tc+0.5n} {vdd} {t0+14*tc+0.6n} 0
++ {t0+5*tc+0.5n} {vdd} {t0+5*tc+0.6n} 0
++ {t0+11*tc+0.5n} 0 {t0+11*tc+0.6n} {vdd}
++ {t0+12*tc+0.5n} {vdd} {t0+12*tc+0.6n} 0
++ {t0+13*tc+0.5n} 0 {t0+13*tc+0.6n} {vdd}
++ {t0+15*tc+0.5n} {vdd} {t0+15*tc+0.6n} 0
 + {t0+16*tc+0.5n} 0 {t0+16*tc+0.6n} {vdd}
-+ {t0+18*tc+0.5n} {vdd} {t0+18*tc+0.6n} 0)
++ {t0+17*tc+0.5n} {vdd} {t0+17*tc+0.6n} 0
++ {t0+18*tc+0.5n} 0 {t0+18*tc+0.6n} {vdd}
++ {t0+19*tc+0.5n} {vdd} {t0+19*tc+0.6n} 0
++ {t0+20*tc+0.5n} 0 {t0+20*tc+0.6n} {vdd}
++ {t0+22*tc+0.5n} {vdd} {t0+22*tc+0.6n} 0
++ {t0+24*tc+0.5n} 0 {t0+24*tc+0.6n} {vdd})
 
-* half the differential input: vd moves at 40 mV/ns, near the full-scale sine's 47 mV/ns
-* at its zero crossing, from 2 ns into track to 3.6 ns into stack, and crosses zero near
-* the sample. Each step back starts 1 ns into track, after the last residue is read.
-* The last six ramps and levels pass +/-0.5 V at the sample with the same shape, so that the
-* feedthrough of the held input is the same; they reach 0.59 V a side, past full scale, in hold.
+* half the differential input: each ramp moves vd at 80 mV/ns, 1.7 times the full-scale
+* sine's 47 mV/ns at its zero crossing, from 13.6 to 24.6 ns into its conversion, and passes
+* its level at 19.6 ns, between the samples of ff_hot (19.35 ns) and ss_cold (19.86 ns).
+* The 6 ns before the sample are 4.5 tracking time constants at ss_cold, and every ramp has
+* the same shape, so what is left of the ramp's start and the feedthrough of the input moving
+* in hold are the same on every ramp. Each step back starts 1 ns into its conversion, after
+* the last residue is read, and takes 2 ns, so it moves a side at most 0.4 V/ns, half the
+* overstress bench's step. A side stays within 0.59 V, in track and in hold.
 Vdc dc_half 0 PWL(0 0
-+ {t0+1*tc+1n} 0 {t0+1*tc+2n} -0.338 {t0+1*tc+36n} 0.342
-+ {t0+2*tc+1n} 0.342 {t0+2*tc+2n} 0.338 {t0+2*tc+36n} -0.342
-+ {t0+3*tc+1n} -0.342 {t0+3*tc+2n} 0
-+ {t0+4*tc+1n} 0 {t0+4*tc+2n} -0.338 {t0+4*tc+36n} 0.342
-+ {t0+5*tc+1n} 0.342 {t0+5*tc+2n} 0.338 {t0+5*tc+36n} -0.342
-+ {t0+6*tc+1n} -0.342 {t0+6*tc+2n} 0
-+ {t0+7*tc+1n} 0 {t0+7*tc+2n} -0.338 {t0+7*tc+36n} 0.342
-+ {t0+8*tc+1n} 0.342 {t0+8*tc+2n} 0.338 {t0+8*tc+36n} -0.342
-+ {t0+9*tc+1n} -0.342 {t0+9*tc+2n} 0
-+ {t0+10*tc+1n} 0 {t0+10*tc+2n} -0.338 {t0+10*tc+36n} 0.342
-+ {t0+11*tc+1n} 0.342 {t0+11*tc+2n} 0.338 {t0+11*tc+36n} -0.342
-+ {t0+12*tc+1n} -0.342 {t0+12*tc+2n} 0
-+ {t0+13*tc+1n} 0 {t0+13*tc+2n} -0.088 {t0+13*tc+36n} 0.592
-+ {t0+14*tc+1n} 0.592 {t0+14*tc+2n} -0.588 {t0+14*tc+36n} 0.092
-+ {t0+15*tc+1n} 0.092 {t0+15*tc+2n} -0.25
-+ {t0+16*tc+1n} -0.25 {t0+16*tc+2n} 0.25
-+ {t0+17*tc+1n} 0.25 {t0+17*tc+2n} 0.588 {t0+17*tc+36n} -0.092
-+ {t0+18*tc+1n} -0.092 {t0+18*tc+2n} 0.088 {t0+18*tc+36n} -0.592
-+ {t0+19*tc+1n} -0.592 {t0+19*tc+2n} 0)
++ {t0+1*tc+1n} 0 {t0+1*tc+3n} 0.59 {t0+1*tc+13.6n} 0.59 {t0+1*tc+24.6n} 0.15
++ {t0+2*tc+1n} 0.15 {t0+2*tc+3n} -0.24 {t0+2*tc+13.6n} -0.24 {t0+2*tc+24.6n} 0.20
++ {t0+3*tc+1n} 0.20 {t0+3*tc+3n} 0.24 {t0+3*tc+13.6n} 0.24 {t0+3*tc+24.6n} -0.20
++ {t0+4*tc+1n} -0.20 {t0+4*tc+3n} 0.35
++ {t0+5*tc+1n} 0.35 {t0+5*tc+3n} 0.24 {t0+5*tc+13.6n} 0.24 {t0+5*tc+24.6n} -0.20
++ {t0+6*tc+1n} -0.20 {t0+6*tc+3n} -0.24 {t0+6*tc+13.6n} -0.24 {t0+6*tc+24.6n} 0.20
++ {t0+7*tc+1n} 0.20 {t0+7*tc+3n} -0.59 {t0+7*tc+13.6n} -0.59 {t0+7*tc+24.6n} -0.15
++ {t0+8*tc+1n} -0.15 {t0+8*tc+3n} -0.24 {t0+8*tc+13.6n} -0.24 {t0+8*tc+24.6n} 0.20
++ {t0+9*tc+1n} 0.20 {t0+9*tc+3n} 0.24 {t0+9*tc+13.6n} 0.24 {t0+9*tc+24.6n} -0.20
++ {t0+10*tc+1n} -0.20 {t0+10*tc+3n} -0.11 {t0+10*tc+13.6n} -0.11 {t0+10*tc+24.6n} -0.55
++ {t0+11*tc+1n} -0.55 {t0+11*tc+3n} -0.24 {t0+11*tc+13.6n} -0.24 {t0+11*tc+24.6n} 0.20
++ {t0+12*tc+1n} 0.20 {t0+12*tc+3n} 0.24 {t0+12*tc+13.6n} 0.24 {t0+12*tc+24.6n} -0.20
++ {t0+13*tc+1n} -0.20 {t0+13*tc+3n} 0.59 {t0+13*tc+13.6n} 0.59 {t0+13*tc+24.6n} 0.15
++ {t0+14*tc+1n} 0.15 {t0+14*tc+3n} 0.24 {t0+14*tc+13.6n} 0.24 {t0+14*tc+24.6n} -0.20
++ {t0+15*tc+1n} -0.20 {t0+15*tc+3n} -0.24 {t0+15*tc+13.6n} -0.24 {t0+15*tc+24.6n} 0.20
++ {t0+16*tc+1n} 0.20 {t0+16*tc+3n} 0.11 {t0+16*tc+13.6n} 0.11 {t0+16*tc+24.6n} 0.55
++ {t0+17*tc+1n} 0.55 {t0+17*tc+3n} -0.24 {t0+17*tc+13.6n} -0.24 {t0+17*tc+24.6n} 0.20
++ {t0+18*tc+1n} 0.20 {t0+18*tc+3n} -0.24 {t0+18*tc+13.6n} -0.24 {t0+18*tc+24.6n} 0.20
++ {t0+19*tc+1n} 0.20 {t0+19*tc+3n} -0.35
++ {t0+20*tc+1n} -0.35 {t0+20*tc+3n} 0.24 {t0+20*tc+13.6n} 0.24 {t0+20*tc+24.6n} -0.20
++ {t0+21*tc+1n} -0.20 {t0+21*tc+3n} -0.24 {t0+21*tc+13.6n} -0.24 {t0+21*tc+24.6n} 0.20
++ {t0+22*tc+1n} 0.20 {t0+22*tc+3n} -0.59 {t0+22*tc+13.6n} -0.59 {t0+22*tc+24.6n} -0.15
++ {t0+23*tc+1n} -0.15 {t0+23*tc+3n} 0.24 {t0+23*tc+13.6n} 0.24 {t0+23*tc+24.6n} -0.20
++ {t0+24*tc+1n} -0.20 {t0+24*tc+3n} 0.24 {t0+24*tc+13.6n} 0.24 {t0+24*tc+24.6n} -0.20)
 Bsp src_p 0 V = {vcm} + v(dc_half)
 Bsn src_n 0 V = {vcm} - v(dc_half)
 
+* Keep the largest timestep at 50 ps. With 250 ps the sampling instant moved by up to 15 ps
+* between ramps at ss_cold, with the solver's step history after each ramp's start, against
+* 0.1 ps with 50 ps; that moved the residue by up to 1.6 mV.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 8
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
-tran 20p 997n 0 0.25n
+tran 20p 1297n 0 0.05n
 rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)

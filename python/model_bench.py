@@ -22,7 +22,7 @@ STAGE_TEMPLATE = ROOT / "benches" / "model.sp"
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 NOISE_TEMPLATE = ROOT / "benches" / "noise.sp"
 APERTURE_DECK = ROOT / "benches" / "aperture.sp"
-APERTURE_CONVERSIONS = 19
+APERTURE_CONVERSIONS = 25
 OFFSET_INCLUDE = ".include spice/strongarm.spice"
 STAGE_FILES = ("spice/kavos.spice", "build/sequencer.spice", "benches/stage.inc")
 SEED = 1
@@ -143,14 +143,22 @@ def main(argv=None):
         offset = comparator_offset(folder / "offset", header, netlist, netlist_text, temperature)
         print(f"noise: .noise of the held network and kT/C at {temperature:g} C")
         noise = sampled_noise(folder / "noise", header, netlist, netlist_text, temperature)
-        print(f"aperture: benches/aperture.sp, vd = 0 and ramps under every pair of forced signs at {corner}")
+        print(f"aperture: benches/aperture.sp, ramps through vd = 0 under every pair of forced signs after "
+              f"vd = 0 and +/-0.7 V at {corner}")
         memory = aperture_terms(folder / "aperture", header, netlist, netlist_text, vdd, temperature)
+        errors = memory.errors
         print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
-              f"k {memory.slope * 1e3:.3f}, k1 {memory.slope_previous * 1e3:.3f}, k0 {memory.slope_present * 1e3:.3f} "
-              f"mV per V/ns, k2 {memory.slope_square * 1e3:.3f} mV per V^2 V/ns (S {memory.shift * 1e3:.4f} mV, "
-              f"offset {memory.offset * 1e3:.4f} mV, gain {memory.gain:.5f}, |vd| term {memory.even * 1e3:.4f} mV/V, "
-              f"vd dvd/dt term {memory.slope_level * 1e3:.3f} mV per V V/ns and |dvd/dt| term "
-              f"{memory.slope_size * 1e3:.3f} mV per V/ns of that deck, not used)")
+              f"k {memory.slope * 1e3:.3f} +/- {errors['slope'] * 1e3:.3f}, "
+              f"k1 {memory.slope_previous * 1e3:.3f} +/- {errors['slope_previous'] * 1e3:.3f}, "
+              f"k0 {memory.slope_present * 1e3:.3f} +/- {errors['slope_present'] * 1e3:.3f} mV per V/ns, "
+              f"k2 {memory.slope_square * 1e3:.3f} +/- {errors['slope_square'] * 1e3:.3f} mV per V^2 V/ns "
+              f"(standard errors from {memory.freedom} degrees of freedom, residuals {memory.sigma * 1e6:.1f} uV rms)")
+        print(f"aperture: not used by the model: S {memory.shift * 1e3:.4f} mV, offset {memory.offset * 1e3:.4f} mV, "
+              f"gain {memory.gain:.5f}, |vd| term {memory.even * 1e3:.4f} mV/V, vd dvd/dt term "
+              f"{memory.slope_level * 1e3:.3f} mV per V V/ns, |dvd/dt| term {memory.slope_size * 1e3:.3f} mV per V/ns, "
+              f"previous input {memory.previous_input * 1e3:.4f} +/- {errors['previous_input'] * 1e3:.4f} mV/V and "
+              f"times dvd/dt {memory.slope_previous_input * 1e3:.3f} +/- {errors['slope_previous_input'] * 1e3:.3f} "
+              f"mV per V V/ns")
 
         # run the whole stage and fit the model from its DC conversions and fold
         count = model.STAGE.conversions if full else model.STAGE.first_sine
@@ -202,7 +210,9 @@ def main(argv=None):
                "model_a3": fit.cubic, "comparator_offset_mv": offset * 1e3, "noise_rms_mv": noise * 1e3,
                "model_m1_mv": memory.previous * 1e3, "model_m2_mv": memory.pair * 1e3, "model_k_mv_ns": memory.slope * 1e3,
                "model_k1_mv_ns": memory.slope_previous * 1e3, "model_k0_mv_ns": memory.slope_present * 1e3,
-               "model_k2_mv_ns": memory.slope_square * 1e3,
+               "model_k2_mv_ns": memory.slope_square * 1e3, "model_k_se_mv_ns": memory.errors["slope"] * 1e3,
+               "model_k1_se_mv_ns": memory.errors["slope_previous"] * 1e3,
+               "model_k0_se_mv_ns": memory.errors["slope_present"] * 1e3,
                "model_sfdr_db": model_figures["sfdr_db"], "model_hd2_dbc": model_figures["hd2_dbc"],
                "model_hd3_dbc": model_figures["hd3_dbc"], "sndr_db": sndr}
     if full:
