@@ -31,13 +31,13 @@ The `model` bench in `signoff/kavos.toml` runs `python3 python/model_bench.py` o
 | stage | `benches/model.sp`, the whole stage as in the sfdr deck | the conversions below |
 | offset | `benches/offset.sp`, with the run's kit and netlist in place of its include | comparator offset |
 | noise | `benches/noise.sp`, written as the noise bench writes it | residue noise |
-| aperture | `benches/aperture.sp`, with the run's kit and netlist in place of its cell includes | m1, m2, k, k1, k0 and k2 |
+| aperture | `benches/aperture.sp`, with the run's kit and netlist in place of its cell includes | m1, m2, k, k1, k0 and k2, and the standard errors of k, k1 and k0 |
 
-Every conversion of the aperture deck has its decision forced through cal_en. After a lead-in, twelve conversions pass vd = 0 at the sample, at rest or on a ramp of +40 or -40 mV/ns, so that each pair of previous and present decision meets each slope once. Six more pass +0.5 V or -0.5 V, at rest or on a ramp of the same shape, with D1 the sign of the input. python/kavos/aperture.py fits
+Every conversion of the aperture deck has its decision forced through cal_en. After a lead-in come eight groups of three conversions: one at vd = +0.7 or -0.7 V (0.35 V a side) with D1 the sign of its input, then two that pass vd = 0 on a ramp of +80 or -80 mV/ns, 1.7 times the full-scale sine's slope at its zero crossing. Each pair of previous and present decision thus meets each slope twice at vd = 0, once after a level and once after vd = 0, so the previous input is spread over the range. Each level is converted at rest and on both slopes. Every ramp starts 6 ns before the sample and stops 5 ns after it, so what remains of its start and the feedthrough of the input moving in hold are the same on every ramp, and neither side leaves 0.59 V. The deck runs 1297 ns with a largest timestep of 50 ps. At 250 ps the solver's step history moved the sampling instant by up to 15 ps from one ramp to the next, which put up to 1.6 mV on the residue. python/kavos/aperture.py fits
 
-r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + g vd + e |vd| + (k2 vd^2 + kv vd) dvd/dt + ka |dvd/dt|
+r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + g vd + e |vd| + (k2 vd^2 + kv vd) dvd/dt + ka |dvd/dt| + (mp + kp dvd/dt) vd'
 
-to the eighteen conversions after the lead-in, with dvd/dt taken from the source over a nanosecond about each sample. The model keeps m1, m2, k, k1, k0 and k2. The terms g, e, kv and ka stand for what the ramps at +/-0.5 V carry beside k2. On those ramps D1 follows the input and D1' is the same on every ramp, so without kv and ka their terms in vd dvd/dt and |dvd/dt| would pass to k0 and m1. The model leaves kv and ka out. Added to the model's record at ff_hot in a Python check (not in the Icarus model), they put HD2 at -77 dBc, against -86.9 dBc on transistors, so they are taken to belong to the ramps that go on moving through hold, not to the sampling instant. That choice was made after the comparison with the ff_hot transistor record. Its G, S, offset and a3 come from the stage deck. Every DC and fold conversion of the stage deck follows one of the other sign, where m1 D1' + m2 D1 D1' reads as -m1 D1 - m2, so the model's SHIFT and OFFSET are the fold's S less m1 and the fitted offset plus m2. The stage record then gives the model's own fit back.
+to the 24 conversions after the lead-in, where vd' is the previous conversion's input and dvd/dt is taken from the source over a nanosecond about each sample. Each term comes with its standard error, sigma^2 (X^T X)^-1 with sigma^2 the residual sum of squares over the 10 degrees of freedom. The fit refuses a record with fewer than 8 degrees of freedom, one in which a pair of decisions meets a slope at vd = 0 fewer than twice, one without a level on each side at rest and on both slopes, and a singular design. The model keeps m1, m2, k, k1, k0 and k2. After a level D1' is the level's sign, so a residue that remembers the previous input would pass to m1 and k1 without mp and kp. On the level ramps D1 follows the input, so without kv and ka their terms in vd dvd/dt and |dvd/dt| would pass to k0 and m1. The model leaves mp, kp, kv and ka out. Added to the model's record at ff_hot in a Python check (not in the Icarus model), kv and ka put HD2 at -77 dBc, against -86.9 dBc on transistors, so they are taken to belong to the ramps that go on moving after the sample, not to the sampling instant. That choice was made after the comparison with the ff_hot transistor record, on the earlier deck with ramps of 40 mV/ns. Its G, S, offset and a3 come from the stage deck. Every DC and fold conversion of the stage deck follows one of the other sign, where m1 D1' + m2 D1 D1' reads as -m1 D1 - m2, so the model's SHIFT and OFFSET are the fold's S less m1 and the fitted offset plus m2. The stage record then gives the model's own fit back.
 
 The stage deck converts, in order:
 
@@ -59,6 +59,7 @@ The model then runs in Icarus on the same record with its noise off. The bench c
 | comparator_offset_mv, noise_rms_mv | the model's comparator offset and residue noise |
 | model_sfdr_db, model_hd3_dbc | the model's 32-point record, noise off |
 | model_m1_mv, model_m2_mv, model_k_mv_ns, model_k1_mv_ns, model_k0_mv_ns, model_k2_mv_ns | the model's terms from the aperture deck, in mV, mV per V/ns and mV per V^2 V/ns |
+| model_k_se_mv_ns, model_k1_se_mv_ns, model_k0_se_mv_ns | the standard errors of k, k1 and k0 from the aperture fit, in mV per V/ns |
 | model_hd2_dbc | the model's 32-point record, noise off |
 | transistor_sfdr_db, transistor_hd2_dbc, transistor_hd3_dbc | the stage deck's 32-point record |
 | sfdr_error_db | \|model_sfdr_db - transistor_sfdr_db\|, row model_sfdr (at most 3 dB) |

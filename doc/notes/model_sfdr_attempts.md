@@ -71,3 +71,28 @@ The fingers, the joined risers, the booster mend and the end-of-hold order chang
 | attempt 29, as committed (9547f85) | ff_hot | 81.03 dB | 81.68 dB | 0.65 | | | |
 
 With the sampler's 3 um XM3 the transistors' HD3 at ff_hot came from the turn-off fight of XM3 and XM5 (doc/notes/booster_overstress.md), which neither the DC curvature nor the aperture deck's slope terms carry, and the model missed by 4.02 dB. With XM3 back at 1 um the model follows at ff_hot, but at ss_cold the SFDR of both is set by HD2, which the previous decision's slope term k1 makes, and the model's HD2 lies 3.5 dB below the transistors'. Between the two circuits the transistors' HD2 at ss_cold moved by 0.26 dB while the fitted k1 moved from 7.53 to 6.06 mV per V/ns, which is the aperture deck's limited resolution of k1 (the design review's finding 30), not a change of the circuit. model_sfdr is back on signoff/pending with its best figure. Steeper or repeated ramps in the aperture deck, with k1's standard error printed, and bottom-plate sampling, which is to remove k1 itself, come with the next change of the core.
+
+## Resolving k1
+
+The aperture deck was reworked so that it can judge a k1 of 1 mV per V/ns (doc/model.md describes it): ramps of 80 mV/ns in place of 40, each pair of decisions met twice on each slope, and a level of +/-0.7 V before a third of the ramps, so that the previous input is no longer always near zero. The fit gains mp vd' and kp vd' dvd/dt, and every term comes with its standard error. Both decks were run with `signoff sim signoff/kavos.toml aperture --corner ss_cold --samples 0` on 2026-12-24 on the extracted core of commit caba746 (the circuit is unchanged since), and fitted with python/kavos/aperture.py (the earlier deck with its own twelve terms):
+
+| Term | Earlier deck | Reworked deck |
+|---|---|---|
+| S (mV) | 655.831 ± 0.009 | 655.938 ± 0.011 |
+| offset (mV) | 12.021 ± 0.014 | 11.929 ± 0.043 |
+| m1 (mV) | -0.047 ± 0.008 | -0.026 ± 0.013 |
+| m2 (mV) | -0.014 ± 0.007 | -0.008 ± 0.009 |
+| k (mV per V/ns) | -2093.18 ± 0.27 | -2126.47 ± 0.14 |
+| k1 (mV per V/ns) | 6.06 ± 0.27 | 6.20 ± 0.16 |
+| k0 (mV per V/ns) | -0.09 ± 0.27 | -0.22 ± 0.14 |
+| g (V/V) | 1.885336 ± 0.000031 | 1.885534 ± 0.000028 |
+| e (mV/V) | -0.014 ± 0.033 | 0.070 ± 0.033 |
+| k2 (mV per V^2 V/ns) | 3.54 ± 2.15 | -0.48 ± 0.58 |
+| kv (mV per V V/ns) | -5.26 ± 0.94 | -3.52 ± 0.40 |
+| ka (mV per V/ns) | 1.70 ± 0.41 | 1.60 ± 0.51 |
+| mp (mV/V) | | 0.142 ± 0.029 |
+| kp (mV per V V/ns) | | 1.34 ± 0.36 |
+| residuals (uV rms) | 30.6, 6 degrees of freedom | 43.5, 10 degrees of freedom |
+| analysis CPU time, Newton iterations | 329 s, 106,499 | 475 s, 168,504 |
+
+k1 is resolved to 0.16 mV per V/ns, within the 0.3 that the 1 mV per V/ns target needs. mp and kp stand 4.9 and 3.7 standard errors from zero, and without them the residuals were 89 uV rms. Part of the earlier deck's residuals comes from the scatter of its sampling instants, 0.21 ps rms over its ramps of 40 mV/ns, which is 16 uV rms of residue. Its ramps start right after the step back and run 17 ns to the sample, which probably leaves the same solver step history on every ramp, so its 0.25 ns timestep was good enough. The reworked deck's ramps start 6 ns before the sample. With a 0.25 ns timestep its sampling instant moved by up to 15 ps between ramps, with 0.1 ns by up to 3.6 ps (first ten conversions, run by hand), and with 50 ps by 0.07 ps. The transient is 1.30 times as long, but the 50 ps timestep makes the run cost 1.45 times the analysis time and 1.58 times the Newton iterations. The other corners were not run with the reworked deck.
