@@ -11,11 +11,13 @@ Vdd vdd 0 PWL(0 0 10n {vdd})
 * sequencer outputs, two conversions of 50 ns
 * The first conversion decides pos and the second neg. Edges are 100 ps and every output goes through a gate like the sequencer flops.
 Vtrack track_src 0 pwl(0 0 42.5n 0 42.6n {vdd} 61.25n {vdd} 61.35n 0 92.5n 0 92.6n {vdd} 111.25n {vdd} 111.35n 0 142.5n 0 142.6n {vdd})
+Vrefresh refresh_src 0 pwl(0 0 51.875n 0 51.975n {vdd} 55n {vdd} 55.1n 0 101.875n 0 101.975n {vdd} 105n {vdd} 105.1n 0)
 Vdecide decide_src 0 pwl(0 0 61.25n 0 61.35n {vdd} 67.5n {vdd} 67.6n 0 111.25n 0 111.35n {vdd} 117.5n {vdd} 117.6n 0)
 Vpos pos_src 0 pwl(0 0 70.625n 0 70.725n {vdd} 92.5n {vdd} 92.6n 0)
 Vneg neg_src 0 pwl(0 0 120.625n 0 120.725n {vdd} 142.5n {vdd} 142.6n 0)
 Vstack stack_src 0 pwl(0 0 73.75n 0 73.85n {vdd} 92.5n {vdd} 92.6n 0 123.75n 0 123.85n {vdd} 142.5n {vdd} 142.6n 0)
 Xdrv_track track_src 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
+Xdrv_refresh refresh_src 0 0 vdd vdd refresh sky130_fd_sc_hd__buf_2
 Xdrv_decide decide_src 0 0 vdd vdd decide sky130_fd_sc_hd__buf_2
 Xdrv_pos pos_src 0 0 vdd vdd pos sky130_fd_sc_hd__buf_2
 Xdrv_neg neg_src 0 0 vdd vdd neg sky130_fd_sc_hd__buf_2
@@ -37,7 +39,7 @@ Rsp src_p inp 50
 Rsn src_n inn 50
 
 * device under test
-Xdut idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
+Xdut idle track refresh decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd 0 nonoverlap
 
 * loads: the core, the sign comparator on strobe, the next stage on the outputs
 Xcore inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb vdd 0 kavos_core
@@ -45,7 +47,7 @@ Xsign outp outn strobe sign_q sign_qb vdd 0 strongarm
 Xsar outp outn 0 sar_q sar_qb vdd 0 strongarm
 
 .save v(vdd) v(inp) v(strobe) v(trk) v(dpos) v(dposb) v(dneg) v(dnegb)
-+ v(xcore.xs1p.gate) v(xcore.xr1p.gate) v(xcore.xr2p.gate) v(xcore.xssp.gate) v(xcore.xdnvp.gate) v(xcore.xupvp.gate)
++ v(xcore.xs1p.gate) v(xcore.xs2p.gate) v(xcore.xr1p.gate) v(xcore.xr2p.gate) v(xcore.xssp.gate) v(xcore.xdnvp.gate) v(xcore.xupvp.gate)
 
 .control
 tran 20p 150n
@@ -56,6 +58,7 @@ meas tran vdd_level avg v(vdd) from=40n to=41n
 * so each gap is the time no path can conduct even weakly. Levels are nominal: input 1.0 V, VCM 0.9 V,
 * VFS/2 0.4 V, VCM - VFS/2 0.5 V and VCM + VFS/2 1.3 V.
 let on_s1 = 1.0 + 0.3
+let on_s1_top = 1.3 + 0.3
 let on_vcm = 0.9 + 0.3
 let on_p1 = 0.4 + 0.3
 let on_p0 = 0.0 + 0.3
@@ -64,11 +67,35 @@ let on_up = 1.3 - 0.3
 let on_ss = 0.9 + 0.3
 let on_strobe = 0.3
 
-* R1 and R2 closed before the first stack and shift, so that the gaps below are measured on closed switches
-meas tran r1_gate_before_stack find v(xcore.xr1p.gate) at=73n
-meas tran r2_gate_before_shift find v(xcore.xr2p.gate) at=70n
-echo "r1_gate_before_stack_v = $&r1_gate_before_stack"
-echo "r2_gate_before_shift_v = $&r2_gate_before_shift"
+* R1 and R2 closed at the end of the first track, so that the gaps below are measured on closed switches
+meas tran r1_gate_in_track find v(xcore.xr1p.gate) at=61n
+meas tran r2_gate_in_track find v(xcore.xr2p.gate) at=61n
+echo "r1_gate_in_track_v = $&r1_gate_in_track"
+echo "r2_gate_in_track_v = $&r2_gate_in_track"
+
+* R1 and R2 open in the middle period of track
+meas tran r1_gate_in_refresh find v(xcore.xr1p.gate) at=54n
+meas tran r2_gate_in_refresh find v(xcore.xr2p.gate) at=54n
+echo "r1_gate_in_refresh_v = $&r1_gate_in_refresh"
+echo "r2_gate_in_refresh_v = $&r2_gate_in_refresh"
+
+* R1 and R2 against S1 and S2 at the sample
+* R1 and R2 must open first, so that the sampling instant is set by switches that pass VCM. The samplers count
+* as open from 0.3 V above the top of the input range, the earliest they can leave conduction.
+meas tran t_r1_off when v(xcore.xr1p.gate)=$&on_vcm fall=1 from=60n
+meas tran t_r2_off when v(xcore.xr2p.gate)=$&on_vcm fall=1 from=60n
+meas tran t_s1_off_top when v(xcore.xs1p.gate)=$&on_s1_top fall=1 from=60n
+meas tran t_s2_off_top when v(xcore.xs2p.gate)=$&on_s1_top fall=1 from=60n
+let gap_ref_trk_ps = (min(t_s1_off_top, t_s2_off_top) - max(t_r1_off, t_r2_off))*1e12
+
+* S1 and S2 against R1 and R2 closing again after the sample
+* The samplers count as conducting until 0.3 V above the bottom of the input range, the latest they leave conduction.
+let on_s1_bottom = 0.5 + 0.3
+meas tran t_s1_off_bottom when v(xcore.xs1p.gate)=$&on_s1_bottom fall=1 from=60n
+meas tran t_s2_off_bottom when v(xcore.xs2p.gate)=$&on_s1_bottom fall=1 from=60n
+meas tran t_r1_back when v(xcore.xr1p.gate)=$&on_vcm rise=1 from=$&t_r1_off
+meas tran t_r2_back when v(xcore.xr2p.gate)=$&on_vcm rise=1 from=$&t_r2_off
+let gap_trk_ref_ps = (min(t_r1_back, t_r2_back) - max(t_s1_off_bottom, t_s2_off_bottom))*1e12
 
 * track against the strobe
 meas tran t_s1_off when v(xcore.xs1p.gate)=$&on_s1 fall=1 from=60n
@@ -129,6 +156,8 @@ meas tran t_ss_off_neg when v(xcore.xssp.gate)=$&on_ss fall=1 from=142n
 let t_upward_off_first = min(t_upv_off, t_up_off)
 let gap_ser_neg_ps = (t_upward_off_first - t_ss_off_neg)*1e12
 
+echo "gap_ref_trk_ps = $&gap_ref_trk_ps"
+echo "gap_trk_ref_ps = $&gap_trk_ref_ps"
 echo "gap_trk_strobe_ps = $&gap_trk_strobe_ps"
 echo "gap_trk_pos_ps = $&gap_trk_pos_ps"
 echo "gap_trk_neg_ps = $&gap_trk_neg_ps"
@@ -145,7 +174,7 @@ echo "gap_ser_neg_ps = $&gap_ser_neg_ps"
 
 * minimum and maximum of the gaps that the break-before-make logic sets
 * Track falls a period and a half before the shift by the sequencer's own timing, so the two track gaps at the shift are printed but left out.
-let gaps = vector(11)
+let gaps = vector(13)
 let gaps[0] = gap_trk_strobe_ps
 let gaps[1] = gap_ref2_pos_ps
 let gaps[2] = gap_pos_ref2_ps
@@ -157,6 +186,8 @@ let gaps[7] = gap_pos_trk_ps
 let gaps[8] = gap_neg_trk_ps
 let gaps[9] = gap_ser_pos_ps
 let gaps[10] = gap_ser_neg_ps
+let gaps[11] = gap_ref_trk_ps
+let gaps[12] = gap_trk_ref_ps
 let gap_min_ps = minimum(gaps)
 let gap_max_ps = maximum(gaps)
 echo "gap_min_ps = $&gap_min_ps"

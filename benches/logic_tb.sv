@@ -73,13 +73,15 @@ module logic_tb;
     // Check every output against the conversion table
     //   period  0-2    3       4                   5              6-7
     //   high    track  decide  pos|neg (2nd half)  pos|neg stack  pos|neg stack ready
+    // refresh is high in the second half of period 1 alone.
     // sign takes this conversion's D1 at the end of decide and keeps it to the next one.
     task automatic check_outputs;
-        logic idle_want, track_want, decide_want, shift_want, stack_want, ready_want, sign_want;
+        logic idle_want, track_want, refresh_want, decide_want, shift_want, stack_want, ready_want, sign_want;
         real  residue_want;
 
         idle_want = (period < 0);
         track_want = (period >= 0 && period <= 2);
+        refresh_want = (period == 1 && second_half);
         decide_want = (period == 3);
         shift_want = (period == 4 && second_half) || period >= 5;
         stack_want = (period >= 5);
@@ -88,6 +90,7 @@ module logic_tb;
 
         expect_bit("idle", dut.idle, idle_want);
         expect_bit("track", dut.track, track_want);
+        expect_bit("refresh", dut.refresh, refresh_want);
         expect_bit("decide", dut.decide, decide_want);
         expect_bit("pos", dut.pos, shift_want && this_d1);
         expect_bit("neg", dut.neg, shift_want && !this_d1);

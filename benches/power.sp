@@ -44,8 +44,8 @@ Xcalbuf cal_source 0 0 vdd_driver vdd_driver cal_en sky130_fd_sc_hd__buf_2
 Xcalsignbuf cal_sign_source 0 0 vdd_driver vdd_driver cal_sign sky130_fd_sc_hd__buf_2
 
 * stage under test, wired as spice/kavos.spice wires it
-Xseq clk rst_n decision cal_en cal_sign idle track decide pos neg stack ready sign vdd_sequencer 0 sequencer
-Xphase idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe
+Xseq clk rst_n decision cal_en cal_sign idle track refresh decide pos neg stack ready sign vdd_sequencer 0 sequencer
+Xphase idle track refresh decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe
 + vdd_drivers 0 nonoverlap
 Xsign outp outn strobe decision decisionb vdd_comparator 0 strongarm
 Xcore inp inn outp outn vcm vhalf trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb vdd_core 0 kavos_core

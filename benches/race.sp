@@ -36,10 +36,10 @@ XCALEN vss vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2
 XCALSIGN vss vss vss vdd vdd cal_sign sky130_fd_sc_hd__buf_2
 
 * device under test
-XDUT clk rst_n sign_in cal_en cal_sign idle track decide pos neg stack ready sign vdd vss sequencer
+XDUT clk rst_n sign_in cal_en cal_sign idle track refresh decide pos neg stack ready sign vdd vss sequencer
 
 * phase drivers behind the sequencer
-XPHASE idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss nonoverlap
+XPHASE idle track refresh decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss nonoverlap
 
 * loads, the core's switch gates and estimated wire
 CREADY ready 0 50f

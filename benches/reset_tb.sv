@@ -26,7 +26,7 @@ module reset_case #(
     logic sign_in = 1'b0;
     logic cal_en = 1'b0;
     logic cal_sign = 1'b0;
-    logic idle, track, decide, pos, neg, stack, ready, sign;
+    logic idle, track, refresh, decide, pos, neg, stack, ready, sign;
     logic clock_on = 1'b0;
     logic watching = 1'b0;
     integer period = -1;
@@ -34,17 +34,17 @@ module reset_case #(
 
     sequencer u_sequencer (
         .clk(clk), .rst_n(rst_n), .sign_in(sign_in), .cal_en(cal_en), .cal_sign(cal_sign),
-        .idle(idle), .track(track), .decide(decide), .pos(pos), .neg(neg),
+        .idle(idle), .track(track), .refresh(refresh), .decide(decide), .pos(pos), .neg(neg),
         .stack(stack), .ready(ready), .sign(sign)
     );
 
     // Count the outputs that are X or Z at one sampled time
     function automatic integer count_unknown;
-        logic [7:0] outputs;
+        logic [8:0] outputs;
         integer bit_index;
-        outputs = {idle, track, decide, pos, neg, stack, ready, sign};
+        outputs = {idle, track, refresh, decide, pos, neg, stack, ready, sign};
         count_unknown = 0;
-        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
+        for (bit_index = 0; bit_index < 9; bit_index = bit_index + 1)
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
                 count_unknown = count_unknown + 1;
     endfunction
@@ -54,9 +54,9 @@ module reset_case #(
         #(SAMPLE);
         if (watching && count_unknown() > 0) begin
             if (unknown < 8)
-                $display("UNKNOWN %m at %0.3f ns, clock %s, period %0d: idle track decide pos neg stack ready sign %b%b%b%b%b%b%b%b",
+                $display("UNKNOWN %m at %0.3f ns, clock %s, period %0d: idle track refresh decide pos neg stack ready sign %b%b%b%b%b%b%b%b%b",
                          $realtime, CLOCK_STOPPED ? "stopped" : "running", period,
-                         idle, track, decide, pos, neg, stack, ready, sign);
+                         idle, track, refresh, decide, pos, neg, stack, ready, sign);
             unknown = unknown + count_unknown();
         end
     end

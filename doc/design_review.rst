@@ -183,8 +183,8 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - the ``overstress`` bench at ff_hot and ss_cold by ``make blocks``, recorded in ``doc/blocks.md``
    * - The sampling instant moves with the previous decision D1' (-2.69, -5.34 and -1.78 mV per V/ns of input slope at tt, ss_cold and ff_hot) and with the signal, so HD2 set SFDR at tt and ss_cold and most of HD3 is dynamic.
      - HD2 and the dynamic HD3 set SFDR at every corner
-     - Not fixed yet: bottom-plate sampling, which opens R1 and R2 just before S1 and S2, is the next change of the core. ``aperture_memory`` stays on ``signoff/pending``.
-     - the aperture deck of the ``model`` bench at every corner on the extracted core; ``sfdr`` prints ``hd3_dbc``
+     - R1 and R2 open 0.16 to 0.31 ns before S1 and S2, so the instant is set by switches whose input is VCM. Bottom-plate sampling alone left k1 at 7.06 mV per V/ns, because the memory sat in R1's boosted gate, so R1 and R2 also open in the second half of period 1 (the sequencer's new output refresh) and close again on settled plates. k1 is 0.34 +/- 0.07 mV per V/ns at ss_cold; SFDR is 82.6, 79.3 and 79.6 dB at tt, ss_cold and ff_hot, with HD2 at -90.8, -88.9 and -94.7 dBc (doc/notes/sampling_instant_refresh.md).
+     - the aperture deck of the ``model`` bench at every corner on the extracted core; ``sfdr`` prints ``hd2_dbc`` and ``hd3_dbc``
    * - The function and transfer benches ran the same sixteen DC conversions at every corner, and a CPU budget in minutes could not be judged on a machine whose speed varies by 1.9 times.
      - the 120 minute CI limit on a 2-core machine
      - The gain row reads the function bench's gain of each half, and the transfer deck was removed. The budget is a whole run under two cores within 100 minutes, and ``doc/cpu.md`` gives the Newton iterations of every run beside its CPU seconds.
@@ -196,14 +196,14 @@ A review of the drawn stage read its netlists, benches, layout script and the re
    * - Removing the memory alone would leave HD3, whose dynamic part the model lacked.
      - the expected SFDR and the model's agreement
      - HD2 and HD3 are to be printed apart, each aimed at -85 dBc, with the sampling instant's signal dependence named beside its memory.
-     - ``sfdr`` prints ``hd3_dbc`` today; ``hd2_dbc`` comes with bottom-plate sampling
+     - ``sfdr`` prints ``hd2_dbc`` and ``hd3_dbc`` at every corner and sample; ``doc/blocks.md`` gives both before and after the change and what limits HD3 where -85 dBc is missed
    * - A rule on every pair of terminals would include gate to bulk, where a boosted gate stands 2.8 to 3.2 V above a body at VSS by design.
      - the overstress rule could never hold
      - Vgs, Vgd and Vds in magnitude at most 1.98 V, or at most 2.18 V for less than 0.5 ns; gate to bulk is left out, and the largest junction forward bias is printed.
      - the ``overstress`` bench at ff_hot and ss_cold
    * - The aperture deck's twelve conversions resolve the previous-decision slope term only to about 0.2 to 0.35 mV per V/ns, so a 1 mV per V/ns target would pass or fail by chance.
      - the memory target cannot be judged
-     - Not fixed yet: steeper or repeated ramps with k1's standard error printed come with bottom-plate sampling. ``aperture_memory`` stays on ``signoff/pending``.
+     - The deck converts 24 conversions after its lead-in: ramps of 80 mV/ns that meet every pair of decisions twice, after a level of +/-0.7 V and after vd = 0, with a 50 ps largest timestep. The fit prints each term's standard error and refuses fewer than 8 degrees of freedom; k1's is 0.07 mV per V/ns at ss_cold.
      - the aperture deck at ss_cold
    * - Taking the transfer bench out left the datasheet reading its waves.
      - ``make datasheet`` broken
@@ -211,5 +211,13 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - ``make datasheet`` and ``tests/test_datasheet.py``
    * - Re-closing R1 and R2 for bottom-plate sampling would charge four boosters twice a conversion against 46 uW of power margin, and the plan's power budget lay 134 uW under the measured power.
      - the power row
-     - The switches are fingered first, then the boosters mended, then the sampling instant taken on the final booster. The power line of the plan is restated from the measured split, and the ``power`` bench measures the split by block.
+     - The switches are fingered first, then the boosters mended, then the sampling instant taken on the final booster. The power line of the plan is restated from the measured split, and the ``power`` bench measures the split by block. The refresh of R1 and R2 does charge their boosters twice a conversion, because bottom-plate sampling alone kept the memory; the stage draws 0.398 mW at tt with it.
      - ``sfdr`` prints ``power_mw`` at tt; the ``power`` bench at tt by ``make blocks``
+   * - Bottom-plate sampling alone keeps the previous decision: the charge is frozen with the drop across R1 and R2, whose boosted gates were set while the plates around them still moved from the last residue. Closing R1 and R2 later instead lets B1 and B2 wander up to 0.8 V from VCM, and R1 then closes on them at 2.24 V of Vgd.
+     - the memory target and the device voltages
+     - R1 and R2 close at the start of track, open in the second half of period 1 and close again in period 2, and open for good before S1 and S2. The sequencer gains the output refresh, which the plan's port list of the sequencer and the phase generator did not have.
+     - the aperture deck at ss_cold; ``logic`` checks refresh in every period; ``gaps`` prints the R1 and R2 gates in the refresh
+   * - With B1 and B2 floating after the sample, the samplers' turn-off pulls T2, B2 and the CX plates down together by about 0.23 V at ff_hot, so XN reaches -0.24 V and P0 sees 2.03 V of Vgs for 1.06 ns.
+     - node_range margin falls from 0.110 to 0.056 V at ff_hot; one more overstress case
+     - The charge on C2 and CX does not change, so the residue does not move. node_range is met at every corner; P0 stays on ``device_voltage`` in ``signoff/pending``.
+     - ``swing`` at every corner; ``overstress`` at ff_hot

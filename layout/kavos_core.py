@@ -206,13 +206,13 @@ def bootstrap(row, i, inp, out, on, onb, vdd, vss):
     """spice/bootstrap_switch.spice, instance i; its internal nets are prefixed i_."""
     n = lambda name: f"{i}_{name}"
     gate, bt, bb, pg, mid = n("gate"), n("bt"), n("bb"), n("pg"), n("mid")
-    row.nfet(28, 6, out, gate, inp)  # XM1
-    row.nfet(4, 1, bb, gate, inp)  # XM5
+    row.nfet(35, 7, out, gate, inp)  # XM1
+    row.nfet(6, 2, bb, gate, inp)  # XM5
     row.nfet(1.5, 1, pg, gate, bb)  # XM6
     row.nfet(0.75, 1, pg, on, bb)  # XM7
     row.nfet(1, 1, bb, onb, vss)  # XM3
     row.nfet(4, 1, mid, onb, vss)  # XM10
-    row.nfet(2, 1, vdd, on, mid)  # XM11
+    row.nfet(3, 1, vdd, on, mid)  # XM11
     row.nfet(6, 2, gate, vdd, mid)  # XM9
     row.pwell_group(bt, [(4, 1, bt, gate, vdd), (6, 2, gate, pg, bt), (0.5, 1, pg, gate, bt)])  # XM2 XM4 XM8
     return bt, bb

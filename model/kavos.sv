@@ -40,7 +40,7 @@ module kavos_model #(
 
     localparam real SLOPE_WINDOW = 0.5;   // ns
 
-    logic idle, track, decide, pos, neg, stack;
+    logic idle, track, refresh, decide, pos, neg, stack;
     logic decision;
     real  held, slope, residue;
     real  present, previous = 0.0;
@@ -49,7 +49,7 @@ module kavos_model #(
 
     sequencer u_sequencer (
         .clk(clk), .rst_n(rst_n), .sign_in(decision), .cal_en(cal_en), .cal_sign(cal_sign),
-        .idle(idle), .track(track), .decide(decide), .pos(pos), .neg(neg),
+        .idle(idle), .track(track), .refresh(refresh), .decide(decide), .pos(pos), .neg(neg),
         .stack(stack), .ready(ready), .sign(sign)
     );
 

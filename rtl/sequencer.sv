@@ -8,6 +8,7 @@ module sequencer (
     input  logic cal_sign,
     output logic idle,
     output logic track,
+    output logic refresh,
     output logic decide,
     output logic pos,
     output logic neg,
@@ -23,6 +24,7 @@ module sequencer (
     logic       pos_armed;
     logic       neg_armed;
     logic       decision;
+    logic       period_one_seen;
 
     assign decision = cal_en ? cal_sign : sign_in;
 
@@ -84,5 +86,18 @@ module sequencer (
     // Gate with step[3] so only one AND input moves at each edge
     assign pos = step[3] & pos_armed;
     assign neg = step[3] & neg_armed;
+
+    // Mark the second half of period 1
+    // R1 and R2 open in it so that their boosters recharge, and close again in period 2 on nodes that have
+    // settled, so that no voltage left by the last conversion sets their boosted gates. A falling-edge flop
+    // gives the half period; one input of the AND moves at each edge, so refresh does not glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            period_one_seen <= 1'b0;
+        else
+            period_one_seen <= step[0] & ~step[1];
+    end
+
+    assign refresh = period_one_seen & step[0] & ~step[1];
 
 endmodule

@@ -43,7 +43,7 @@ opt_clean -purge
 # Each port wire is renamed to an internal net and a fresh port is tied to it,
 # which insbuf then turns into a buffer cell.
 yosys cd sequencer
-foreach port {idle track decide pos neg stack ready sign} {
+foreach port {idle track refresh decide pos neg stack ready sign} {
     yosys rename $port ${port}_core
     yosys delete -port w:${port}_core
     yosys add -output $port 1

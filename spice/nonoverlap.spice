@@ -1,37 +1,53 @@
 * Non-overlapping phase generator
-.subckt nonoverlap idle track decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
+.subckt nonoverlap idle track refresh decide pos neg stack trk trkb ref1 ref1b ref2 ref2b dpos dposb dneg dnegb ser serb strobe vdd vss
 
 * enables
 * Each pair gives a true and a complement enable from the same inputs, and every output has two inverter stages after it.
 * Track closes P1 and P0 only after dpos and dneg have opened, so CX never joins VCM to VFS/2 at the end of hold.
-Xen_trk strobe track dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_4
-Xen_trkb strobe shifting track vss vss vdd vdd trkb_en sky130_fd_sc_hd__or3b_1
+* Track reaches the samplers through five buffers, so that R1 and R2, whose enables take two gates, open first
+* and set the sampling instant from VCM (bottom-plate sampling).
+Xdly_track track vss vss vdd vdd track_mid sky130_fd_sc_hd__buf_1
+Xdly_track2 track_mid vss vss vdd vdd track_mid2 sky130_fd_sc_hd__buf_1
+Xdly_track3 track_mid2 vss vss vdd vdd track_mid3 sky130_fd_sc_hd__buf_1
+Xdly_track4 track_mid3 vss vss vdd vdd track_mid4 sky130_fd_sc_hd__buf_1
+Xdly_track5 track_mid4 vss vss vdd vdd track_late sky130_fd_sc_hd__buf_1
+Xen_trk strobe track_late dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_4
+Xen_trkb strobe shifting track_late vss vss vdd vdd trkb_en sky130_fd_sc_hd__or3b_1
 Xen_shifting dposb dnegb vss vss vdd vdd shifting sky130_fd_sc_hd__nand2_1
-Xen_strobe trk decide vss vss vdd vdd strobe_early sky130_fd_sc_hd__and2b_1
-* The booster holds the sampler's gate up after trk falls, so delay the strobe by two buffers: 112 ps of gap at ff_hot
-* without them, and 127 ps with one once the trk enable was made strong enough for the end-of-hold gaps at ss_cold.
+* The strobe waits for R1's phase to close again after the sample, and then eight buffers, so that B1 has brought
+* the top plates back near VCM. With B1 floating, the samplers' turn-off pulled both comparator inputs down by 0.35 V
+* at the cold, low-supply crossings, where +0.1 V was decided as negative; with four buffers, +20 mV was at tt.
+Xen_strobe trk decide ref1 vss vss vdd vdd strobe_early sky130_fd_sc_hd__and3b_1
 Xdly_strobe strobe_early vss vss vdd vdd strobe_mid sky130_fd_sc_hd__buf_1
-Xdly_strobe2 strobe_mid vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
+Xdly_strobe2 strobe_mid vss vss vdd vdd strobe_mid2 sky130_fd_sc_hd__buf_1
+Xdly_strobe3 strobe_mid2 vss vss vdd vdd strobe_mid3 sky130_fd_sc_hd__buf_1
+Xdly_strobe4 strobe_mid3 vss vss vdd vdd strobe_mid4 sky130_fd_sc_hd__buf_1
+Xdly_strobe5 strobe_mid4 vss vss vdd vdd strobe_mid5 sky130_fd_sc_hd__buf_1
+Xdly_strobe6 strobe_mid5 vss vss vdd vdd strobe_mid6 sky130_fd_sc_hd__buf_1
+Xdly_strobe7 strobe_mid6 vss vss vdd vdd strobe_mid7 sky130_fd_sc_hd__buf_1
+Xdly_strobe8 strobe_mid7 vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
 Xen_ser ref1 stack vss vss vdd vdd ser_en sky130_fd_sc_hd__and2b_1
 Xen_serb ref1 stack vss vss vdd vdd serb_en sky130_fd_sc_hd__nand2b_1
-Xen_ref1 stack serb idleb vss vss vdd vdd ref1_en sky130_fd_sc_hd__and3b_1
+* R1 and R2 open in the second half of period 1 (refresh) and close again once the plates around them have settled.
+* They open when track ends, before S1 and S2, and close again once the sampler phase has fallen (closeable), so that
+* B1 and B2 hold the top plates near VCM for the comparator. Track is low and trkb high while idle, so idleb keeps
+* R1 and R2 open through reset, when a vcm_switch booster charges.
+Xidle_inv idle vss vss vdd vdd idleb sky130_fd_sc_hd__inv_1
+* closeable takes the sampler phase's complement from its driver, so that S1 and S2 are off before R1 and R2 close again
+Xen_closeable track trkb idleb vss vss vdd vdd closeable sky130_fd_sc_hd__o21a_1
+Xen_ref1 stack refresh serb closeable vss vss vdd vdd ref1_en sky130_fd_sc_hd__and4bb_1
 * The complements of ser, ref1, ref2, dpos and dneg are NANDs of their AND's inputs: an OR, whose output rises through
 * series pfets, rose up to 744 ps after its AND at ss_cold, and the gate pull-down of R1 and R2 fought the booster at turn-on.
-Xen_ref1b stack serb idleb vss vss vdd vdd ref1b_en sky130_fd_sc_hd__nand3b_1
+Xen_ref1b stack refresh serb closeable vss vss vdd vdd ref1b_en sky130_fd_sc_hd__nand4bb_1
 Xen_dpos ref2 pos_held vss vss vdd vdd dpos_en sky130_fd_sc_hd__and2b_2
 Xen_dposb ref2 pos_held vss vss vdd vdd dposb_en sky130_fd_sc_hd__nand2b_2
 Xen_dneg ref2 neg_held vss vss vdd vdd dneg_en sky130_fd_sc_hd__and2b_2
 Xen_dnegb ref2 neg_held vss vss vdd vdd dnegb_en sky130_fd_sc_hd__nand2b_2
-* R2 closes when neither shift is asked for and both shift drivers have opened. One NOR of pos and neg
-* takes both directions alike; the OR of pos with idle ahead of a four-input AND with inverted inputs cost
-* 644 ps at ss_cold from the fall of pos, and held R2 570 ps after the shift at the end of hold.
-Xen_noshift pos neg vss vss vdd vdd noshift sky130_fd_sc_hd__nor2_1
-* dposb and dnegb come last at the end of hold, so they take the inputs nearest the output.
-Xen_ref2 dposb dnegb idleb noshift vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4_1
-Xen_ref2b dposb dnegb idleb noshift vss vss vdd vdd ref2b_en sky130_fd_sc_hd__nand4_1
-* reset
-* Hold R1 and R2 open while idle, because a vcm_switch booster charges only while its switch is open.
-Xidle_inv idle vss vss vdd vdd idleb sky130_fd_sc_hd__inv_1
+* R2 closes when neither shift nor refresh is asked for and both shift drivers have opened. One NOR takes both
+* directions alike. dposb and dnegb come last at the end of hold, so they take the inputs nearest the output.
+Xen_free2 pos neg refresh vss vss vdd vdd free2 sky130_fd_sc_hd__nor3_1
+Xen_ref2 dposb dnegb closeable free2 vss vss vdd vdd ref2_en sky130_fd_sc_hd__and4_1
+Xen_ref2b dposb dnegb closeable free2 vss vss vdd vdd ref2b_en sky130_fd_sc_hd__nand4_1
 * shift held through the fall of ser
 * The sequencer drops pos or neg with stack. Each shift enable reads its own driver's output instead while the late
 * copy of ser is high, so DN, DNV, UP and UPV open only after SS is off at its gate, and CX keeps the stacked

@@ -88,7 +88,8 @@ def sfdr(table, vdd, report):
     power = figures.supply_power(table, "v_supply", "i_supply", start, stop)
     references = figures.supply_power(table, "v_vcm", "i_vcm", start, stop) + \
         figures.supply_power(table, "v_vhalf", "i_vhalf", start, stop)
-    return {"sfdr_db": sfdr_db(rebuilt, SFDR_SIGNAL_BIN), "hd3_dbc": harmonic_dbc(rebuilt, SFDR_SIGNAL_BIN, 3),
+    return {"sfdr_db": sfdr_db(rebuilt, SFDR_SIGNAL_BIN), "hd2_dbc": harmonic_dbc(rebuilt, SFDR_SIGNAL_BIN, 2),
+            "hd3_dbc": harmonic_dbc(rebuilt, SFDR_SIGNAL_BIN, 3),
             "gain_dc": measured.gain, "shift_v": measured.shift, "power_mw": power * 1e3, "ref_power_mw": references * 1e3}
 
 

@@ -4,9 +4,9 @@ kavos is the differential sample-and-hold and sign stage in front of a 10-bit SA
 
 ```
               +---------------------------- kavos ------------------------------+
- clk, rst_n   |  sequencer  track decide  nonoverlap  trk ref1 ref2 dpos dneg    |
- cal_en ----->| (std cells) pos neg ----> (break-     ser strobe --+             |
- cal_sign     |   ^  sign   stack ready    before-make)             |             |
+ clk, rst_n   |  sequencer  track refresh nonoverlap  trk ref1 ref2 dpos dneg    |
+ cal_en ----->| (std cells) decide pos   (break-     ser strobe --+             |
+ cal_sign     |   ^  sign   neg stack -> before-make)             |             |
               |   |                                                 v             |
               |   +------- decision ------- strongarm <------- outp, outn        |
  inp, inn --->|                                                    ^             |
@@ -88,13 +88,13 @@ make test
 
 | Period | Step | Sequencer outputs high |
 |---|---|---|
-| 0 to 2 | track | track |
+| 0 to 2 | track | track, and refresh in the second half of period 1 |
 | 3 | decide | decide |
 | 4 | shift | pos or neg, from the middle of the period |
 | 5 | stack | pos or neg, stack |
 | 6 to 7 | hold | pos or neg, stack, ready |
 
-The sample is taken where track falls at the samplers. One flip-flop samples the decision at the edge that ends decide, and pos and neg are loaded from its two outputs on the falling edge half a period later.
+The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.17 to 0.33 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos and neg are loaded from its two outputs on the falling edge half a period later.
 
 The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.1 mV over ready at tt (2.8 to 3.5 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the CI run of commit 74e2583 on 2026-12-24 (extracted core), and `doc/datasheet.md` describes how it is measured.
 

@@ -10,7 +10,7 @@ These figures come from `signoff sim signoff/kavos.toml BENCH --corner CORNER` r
 | bootstrap_switch on-resistance over the input range (bootstrap) | 30 to 35 ohm | 30 to 35 ohm | 30 to 35 ohm | |
 | bootstrap_switch least boosted Vgs (bootstrap) | | 1.52 V | | |
 
-The table is from the cells before the fingers. On the cells as committed (fingered, with the booster mend of attempt 29), `signoff sim signoff/kavos.toml bootstrap --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 gave 31.7 to 36.2 ohm, a least boosted Vgs of 1.527 V, closing in 0.411 ns and opening in 0.289 ns at ss_cold, and a least boosted Vgs of 1.832 V at ff_hot. The vcm_switch cell of attempt 26, which is the one committed, gave 116 ohm at ss_cold and 107 ohm at ff_hot in vcm_ron (doc/notes/booster_overstress.md). The tt corner was not run on these cells.
+The table is from the cells before the fingers. On the cells as committed (fingered, with the booster mend of attempt 29), `signoff sim signoff/kavos.toml bootstrap --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 gave 31.7 to 36.2 ohm, a least boosted Vgs of 1.527 V, closing in 0.411 ns and opening in 0.289 ns at ss_cold, and a least boosted Vgs of 1.832 V at ff_hot. The vcm_switch cell of attempt 26, which is the one committed, gave 116 ohm at ss_cold and 107 ohm at ff_hot in vcm_ron (doc/notes/booster_overstress.md). The tt corner was not run on these cells. With the 35 um samplers of doc/notes/sampling_instant_refresh.md (the cells as committed), `signoff sim signoff/kavos.toml bootstrap --corner tt,ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 gave 24.6 to 27.0 ohm at tt, 25.6 to 29.4 ohm at ss_cold and 29.0 to 31.0 ohm at ff_hot, a least boosted Vgs of 1.665, 1.512 and 1.807 V, and closing in 0.463 ns and opening in 0.309 ns at ss_cold.
 
 ## Fingers and gate resistance
 
@@ -18,7 +18,7 @@ No MOSFET of the core is wider than 5 um a finger. A fingered device has its gat
 
 | Switch | Device | Fingers | Squares a finger | A finger, end to end | Distributed, all fingers | Contacts |
 |---|---|---|---|---|---|---|
-| S1, S2, SS (bootstrap_switch) | XM1 | 6 of 4.67 um | 31.1 | 1.50 kOhm | 83 ohm | 24 ohm |
+| S1, S2, SS (bootstrap_switch) | XM1 | 7 of 5 um | 33.3 | 1.61 kOhm | 77 ohm | 21 ohm |
 | S1, S2, SS (bootstrap_switch) | XM4, the booster's p-channel pass device | 2 of 3 um | 20.0 | 0.96 kOhm | 161 ohm | 73 ohm |
 | R1, R2, DNV, UPV (vcm_switch) | XM1 | 2 of 4 um | 26.7 | 1.29 kOhm | 214 ohm | 73 ohm |
 | P1 | nfet | 8 of 5 um | 33.3 | 1.61 kOhm | 67 ohm | 18 ohm |
@@ -26,7 +26,7 @@ No MOSFET of the core is wider than 5 um a finger. A fingered device has its gat
 | DN | nfet | 4 of 5 um | 33.3 | 1.61 kOhm | 134 ohm | 36 ohm |
 | UP | pfet | 8 of 5 um | 33.3 | 1.61 kOhm | 67 ohm | 18 ohm |
 
-The sampler's main device has about 50 fF of gate, so its gate resistance of about 110 ohm adds about 5 ps to its edges. Before the fingers it was one 28 um finger contacted at one end, 187 squares and 9 kOhm end to end. The booster's other devices are single fingers of at most 4 um (at most 27 squares, 1.3 kOhm end to end, 430 ohm distributed).
+The sampler's main device has about 60 fF of gate, so its gate resistance of about 100 ohm adds about 6 ps to its edges. Before the fingers it was one 28 um finger contacted at one end, 187 squares and 9 kOhm end to end. The booster's other devices have fingers of at most 4 um (at most 27 squares, 1.3 kOhm end to end, 430 ohm distributed).
 
 ## strongarm
 
@@ -34,25 +34,25 @@ The offset bench of the whole CI run of 2026-12-23 drew 40 fixed-seed mismatch s
 
 ## nonoverlap
 
-The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. It ramps the supply over 10 ns and holds idle 30 ns more, as the stage decks do, and prints the gates of R1 and R2 before the first stack and shift, so that every gap is taken on a switch that had closed. Runs: `signoff sim signoff/kavos.toml gaps --corner CORNER --schematic` of 2026-12-23, after the complements of the phase enables were made NANDs of the same inputs (doc/notes/phase_enable_complements.md).
+The gaps bench drives the phase generator from PWL sequencer outputs through buffers, with the schematic core, the sign comparator and the next stage's comparator as its loads, and measures every gap at the switch gates themselves, boosted ones included. A switch counts as conducting from 0.3 V of gate drive above the level it passes (below it for the p-channel UP switch), so a gap is time in which no path conducts even weakly. It ramps the supply over 10 ns and holds idle 30 ns more, as the stage decks do, and prints the gates of R1 and R2 in the refresh and at the end of the first track, so that every gap is taken on a switch that had closed.
 
 | Gap (ps) | tt | ss_cold | ff_hot | Plan |
 |---|---|---|---|---|
-| S1 off to strobe on | 245 | 423 | 178 | 150 to 500 |
-| R2 off to the down shift on (pos) | 242 | 402 | 167 | 150 to 500 |
-| down shift off to R2 on (pos) | 257 | 397 | 199 | 150 to 500 |
-| down shift off to P0 on, end of hold (pos) | 252 | 361 | 204 | 150 to 500 |
-| R2 off to the up shift on (neg) | 237 | 382 | 159 | 150 to 500 |
-| up shift off to R2 on (neg) | 271 | 449 | 201 | 150 to 500 |
-| up shift off to P0 on, end of hold (neg) | 262 | 407 | 203 | 150 to 500 |
-| R1 off to SS on | 298 | 483 | 210 | 150 to 500 |
-| SS off to R1 on | 256 | 423 | 184 | 150 to 500 |
-| SS off to the down shift off, end of hold (pos) | 309 | 492 | 225 | 150 to 500 |
-| SS off to the up shift off, end of hold (neg) | 233 | 408 | 171 | 150 to 500 |
+| R1 and R2 off to S1 and S2 off, at the sample (gap_ref_trk_ps) | 207 | 313 | 163 | 150 to 500 |
+| S1 off to strobe on | 233 | 416 | 168 | 150 to 500 |
+| down shift off to R2 on (pos) | 268 | 413 | 207 | 150 to 500 |
+| down shift off to P0 on, end of hold (pos) | 252 | 362 | 204 | 150 to 500 |
+| up shift off to R2 on (neg) | 279 | 459 | 207 | 150 to 500 |
+| up shift off to P0 on, end of hold (neg) | 263 | 408 | 203 | 150 to 500 |
+| SS off to R1 on | 245 | 409 | 174 | 150 to 500 |
+| SS off to the down shift off, end of hold (pos) | 297 | 478 | 215 | 150 to 500 |
+| SS off to the up shift off, end of hold (neg) | 213 | 387 | 153 | 150 to 500 |
 
-The table is from `signoff sim signoff/kavos.toml gaps --corner CORNER --samples 0 --schematic` of 2026-12-24 on commit 8acb7c9, with the mended boosters and the end-of-hold order of doc/notes/end_of_hold_order.md, in which SS opens before the shift switches. Every gap lies within the plan at its corner: at least 159 ps at ff_hot and at most 492 ps at ss_cold. With the sampler's XM3 back at 1 um (the cells as committed) the same bench at ss_cold and ff_hot gave gaps of 361 to 489 ps and 159 to 225 ps. R1 and R2 gates stood at 2.47 V (ss_cold), 2.63 V (tt) and 2.79 V (ff_hot) before the first stack and shift. The gaps of 2026-12-23, before the fingers, the mend and the end-of-hold order, were 155 to 230 ps at ff_hot and 361 to 489 ps at ss_cold.
+The table is from `signoff sim signoff/kavos.toml gaps --corner tt,ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with bottom-plate sampling and the refresh of R1 and R2 (doc/notes/sampling_instant_refresh.md). Every gap lies within the plan at its corner: at least 153 ps at ff_hot and at most 478 ps at ss_cold. R1 and R2 now open when track ends, so their gaps to the stack and the shift (9.3 to 12.5 ns) are set by the sequencer's periods and are printed but left out of gap_min_ps and gap_max_ps, as are track's gaps to the shift. The sample is taken where R1 and R2 open: the sampler phase passes two buffers more than their enables, so S1 and S2 open 163 to 313 ps later, measured from R1 and R2 at VCM + 0.3 V to the samplers at 0.3 V above the top of the input range (1.6 V), the earliest they can leave conduction. In the refresh, R1's and R2's gates are at 0 V (54 ns), and they stand at 2.45 V (ss_cold), 2.62 V (tt) and 2.78 V (ff_hot) again at the end of track. SS conducted 0.58 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8 to 14 mV is the edge of one crossing the other's low level).
 
-In the runs of 2026-12-23, SS conducted 0.96 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8 to 14 mV was the edge of one crossing the other's low level). These two figures were not read again from the runs of 2026-12-24. Before the NAND complement enables, six gaps at ss_cold reached 509 to 1300 ps, because the complement enables of R1 and R2 came from OR gates that rose late, so the gate pull-down of each vcm_switch fought its booster at turn-on.
+Before this change (commit 8acb7c9 and the cells of attempt 29), when R1 and R2 stayed closed to the stack and the shift, the gaps were 159 to 225 ps at ff_hot and 361 to 489 ps at ss_cold, and R1 off to SS on and R2 off to the shifts were gaps of the break-before-make logic. The gaps of 2026-12-23, before the fingers, the booster mend and the end-of-hold order, were 155 to 230 ps at ff_hot and 361 to 489 ps at ss_cold.
+
+Before the NAND complement enables, six gaps at ss_cold reached 509 to 1300 ps, because the complement enables of R1 and R2 came from OR gates that rose late, so the gate pull-down of each vcm_switch fought its booster at turn-on.
 
 ## Sequencer and phase generator race
 
@@ -61,10 +61,10 @@ The race bench runs the synthesized sequencer and the phase generator with the c
 | Figure | ss_cold | ff_hot |
 |---|---|---|
 | bad conversions | 0 of 41 | 0 of 41 |
-| worst delay from the falling clock edge of shift to dpos or dneg | 1747 ps | 829 ps |
+| worst delay from the falling clock edge of shift to dpos or dneg | 1325 ps | 570 ps |
 | conversions whose register took the new decision | 0 of 41 | 6 of 41 |
 
-The table is from `signoff sim signoff/kavos.toml race --corner CORNER --samples 0 --schematic` of 2026-12-24 on commit 8acb7c9. The shift enables now pass through the end-of-hold selector, which added 56 to 115 ps to the delay (1632 and 773 ps before).
+The table is from `signoff sim signoff/kavos.toml race --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with the sequencer's refresh output and bottom-plate sampling. On commit 8acb7c9 the same bench gave the same counts and 1747 and 829 ps, after the end-of-hold selector had added 56 to 115 ps (1632 and 773 ps before it). The R2 enable no longer takes idle and a NOR of pos and neg, which lightens the shift path's shared nets; that change was not run apart.
 
 The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).
 
@@ -74,48 +74,48 @@ The power bench (benches/power.sp) places the sequencer, the phase generator (no
 
 The figures below are from `signoff sim signoff/kavos.toml power --corner tt --samples 0` runs of 2026-12-24 on the extracted core: on commit f0486cf (the first layout of the fingers, whose every finger had its own riser to the routing channel), on commit 5b20835 (the fingers joined above each device, doc/notes/fingered_feedthrough.md, before the booster mend), on commit 8acb7c9 (the mended boosters of attempt 26 and the end-of-hold order), and on the cells as committed (attempt 29, whose sampler XM3 is 1 um again). `make blocks` reruns the bench at tt on the extracted core and writes build/blocks/power.tt.txt.
 
-| Block | Figure | f0486cf | 5b20835, before the mend | 8acb7c9, attempt 26 | as committed, attempt 29 |
-|---|---|---|---|---|---|
-| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 268.4 uW | 162.7 uW | 210.3 uW | 202.3 uW |
-| phase drivers (nonoverlap) | power_drivers_mw | 123.2 uW | 110.0 uW | 118.3 uW | 117.3 uW |
-| sequencer | power_sequencer_mw | 35.6 uW | 35.6 uW | 35.9 uW | 35.9 uW |
-| sign comparator | power_comparator_mw | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW |
-| stage supply, the sum of the four | power_total_mw | 430.2 uW | 311.3 uW | 367.6 uW | 358.6 uW |
-| vcm and vhalf | power_references_mw | 31.8 uW | 26.1 uW | 25.1 uW | 24.9 uW |
+| Block | Figure | f0486cf | 5b20835, before the mend | 8acb7c9, attempt 26 | attempt 29, before the refresh | as committed, with the refresh |
+|---|---|---|---|---|---|---|
+| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 268.4 uW | 162.7 uW | 210.3 uW | 202.3 uW | 209.8 uW |
+| phase drivers (nonoverlap) | power_drivers_mw | 123.2 uW | 110.0 uW | 118.3 uW | 117.3 uW | 144.7 uW |
+| sequencer | power_sequencer_mw | 35.6 uW | 35.6 uW | 35.9 uW | 35.9 uW | 41.1 uW |
+| sign comparator | power_comparator_mw | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW | 2.7 uW |
+| stage supply, the sum of the four | power_total_mw | 430.2 uW | 311.3 uW | 367.6 uW | 358.6 uW | 398.4 uW |
+| vcm and vhalf | power_references_mw | 31.8 uW | 26.1 uW | 25.1 uW | 24.9 uW | 30.0 uW |
 
-The shorter risers took about 100 uW off the boosters, which charge their gate and pg wiring in every conversion. The mend added 40 uW there: XM11 lifts each gate from the supply before the boost capacitor takes over, and the wider XM2 adds to the nodes each booster charges. The stage draws 0.359 mW at tt against the 0.46 mW budget. The sfdr bench at tt on the same circuits printed power_mw = 0.4314 (f0486cf), 0.3123 (5b20835), 0.3676 (8acb7c9) and 0.3592 (attempt 29), within 1.2 uW of each sum. The sfdr bench averages 32 conversions of the sine, and its supply also feeds the next stage's comparator (6 nW). The earlier split in doc/notes/power_extracted_core.md (305, 120, 84 and 3 uW) was measured before the sequencer was synthesized to single-drive cells and before the fingers.
+The columns before the last are from the commits named above, and the last from `signoff sim signoff/kavos.toml power --corner tt --samples 0` of 2026-12-24 on the cells as committed: bottom-plate sampling, the refresh of R1 and R2 in the second half of period 1 and the 35 um samplers (doc/notes/sampling_instant_refresh.md). The refresh charges the four boosters of R1 and R2 twice in each conversion, and their two phase drivers switch twice more: the drivers rose by 27 uW and the sequencer, which gained the refresh flip-flop, by 5 uW, while the core's boosters rose by 8 uW with the refresh and the wider samplers together. The stage draws 0.398 mW at tt against the 0.46 mW budget, and the sfdr bench at tt on the same circuit printed power_mw = 0.3990. The shorter risers took about 100 uW off the boosters, which charge their gate and pg wiring in every conversion. The mend added 40 uW there: XM11 lifts each gate from the supply before the boost capacitor takes over, and the wider XM2 adds to the nodes each booster charges. The stage draws 0.359 mW at tt against the 0.46 mW budget. The sfdr bench at tt on the same circuits printed power_mw = 0.4314 (f0486cf), 0.3123 (5b20835), 0.3676 (8acb7c9) and 0.3592 (attempt 29), within 1.2 uW of each sum. The sfdr bench averages 32 conversions of the sine, and its supply also feeds the next stage's comparator (6 nW). The earlier split in doc/notes/power_extracted_core.md (305, 120, 84 and 3 uW) was measured before the sequencer was synthesized to single-drive cells and before the fingers.
 
 ## Device voltages
 
 The overstress bench (`benches/overstress.sp`) runs the whole stage from a supply ramp and reset through six conversions of full scale, two shifted down, two up, then one of each, and saves the terminal nets of every MOSFET under kavos_core (every device inside each bootstrap_switch and vcm_switch included) and nonoverlap. python/kavos/overstress.py lists the MOSFETs from the netlist the deck simulated, then gives each device's largest |Vgs|, |Vgd| and |Vds| and its time above 1.98 V, the longest stretch and the total, with crossings interpolated between timepoints. A device breaks the rule when any of the three exceeds 2.18 V, or stays above 1.98 V for 0.5 ns or more. Gate to bulk is left out. Time above 1.98 V is counted from 1.981 V, because rail nodes of the transient sit microvolts above VDD for tens of nanoseconds, inside the solver's tolerance. The bench also prints the largest forward bias of any source or drain junction, over the whole record and from the first conversion on.
 
-If you change a cell, regenerate the list of saved nets with `python3 python/overstress_nodes.py` (make blocks does it, and a unit test fails while the list is stale). The raw record holds 188 nets at about 7600 timepoints.
+If you change a cell, regenerate the list of saved nets with `python3 python/overstress_nodes.py` (make blocks does it, and a unit test fails while the list is stale). The raw record holds 191 nets at about 8200 timepoints.
 
-Runs: `signoff sim signoff/kavos.toml overstress --corner ff_hot,ss_cold --samples 0 --schematic` of 2026-12-24, on the fingered cells of commit f0486cf (before) and on the cells as committed (after): the mended boosters of doc/notes/booster_overstress.md (attempt 29) and the end-of-hold order of doc/notes/end_of_hold_order.md. `make blocks` runs the same bench at both corners. These are schematic figures.
+Runs: `signoff sim signoff/kavos.toml overstress --corner ff_hot,ss_cold --samples 0 --schematic` of 2026-12-24, on the fingered cells of commit f0486cf (before), on the mended boosters of doc/notes/booster_overstress.md (attempt 29) with the end-of-hold order of doc/notes/end_of_hold_order.md (after), and on the cells as committed (now): bottom-plate sampling, the refresh of R1 and R2, and the 35 um samplers with XM5 at 6 um and XM11 at 3 um. `make blocks` runs the same bench at both corners. These are schematic figures.
 
-| Figure | ff_hot before | ff_hot after | ss_cold before | ss_cold after |
-|---|---|---|---|---|
-| MOSFETs judged (core, drivers, standard cells in nonoverlap) | 148, 52, 144 | 162, 60, 152 | 148, 52, 144 | 162, 60, 152 |
-| core devices past the rule | 72 | 20 | 4 | 4 |
-| driver devices past the rule | 0 | 0 | 0 | 0 |
-| standard-cell devices past the rule | 16 | 10 | 0 | 0 |
-| largest \|Vgs\|, \|Vgd\| or \|Vds\| in the core | 2.49 V, Vgs of UP | 2.29 V, Vgd of XM3 in S1 and S2 | 2.28 V, Vds of XM9 in S1 | 2.22 V, Vds of XM9 in S1 (33 ps above 1.98 V) |
-| largest forward bias, whole record | 0.70 V | 0.73 V | 0.95 V | 1.01 V |
-| largest forward bias from the first conversion | 0.66 V | 0.53 V | 0.58 V | 0.47 V |
+| Figure | ff_hot before | ff_hot after | ff_hot now | ss_cold before | ss_cold after | ss_cold now |
+|---|---|---|---|---|---|---|
+| MOSFETs judged (core, drivers, standard cells in nonoverlap) | 148, 52, 144 | 162, 60, 152 | 162, 60, 158 | 148, 52, 144 | 162, 60, 152 | 162, 60, 158 |
+| core devices past the rule | 72 | 20 | 20 | 4 | 4 | 4 |
+| driver devices past the rule | 0 | 0 | 0 | 0 | 0 | 0 |
+| standard-cell devices past the rule | 16 | 10 | 8 | 0 | 0 | 0 |
+| largest \|Vgs\|, \|Vgd\| or \|Vds\| in the core | 2.49 V, Vgs of UP | 2.29 V, Vgd of XM3 in S1 and S2 | 2.27 V, Vgd of XM3 in S1 and S2 | 2.28 V, Vds of XM9 in S1 | 2.22 V, Vds of XM9 in S1 (33 ps above 1.98 V) | 2.21 V, Vds of XM9 in S1 (36 ps above 1.98 V) |
+| largest forward bias, whole record | 0.70 V | 0.73 V | 0.73 V | 0.95 V | 1.01 V | 1.01 V |
+| largest forward bias from the first conversion | 0.66 V | 0.53 V | 0.54 V | 0.58 V | 0.47 V | 0.47 V |
 
 The largest forward bias of the whole record is the source of XM2 against its own well, which is tied to bt, while the supply ramps and bt trails it.
 
-The booster mend lifts each switch gate from the supply at turn-on (XM11), starts XM4 through a smaller XM7, and widens XM2 and the sampler's XM9, and the vcm_switch's XM3. The end-of-hold order opens SS before the shift switches, so the stacked chain no longer floats while SS's gate falls, and B2 no longer sinks to -0.51 V under UP. With the sampler's XM3 also widened to 3 um (attempt 26, commit 8acb7c9) only 12 core devices were past the rule at ff_hot and none at ss_cold, but HD3 rose by about 10 dB, so the sampler's XM3 stays at 1 um (doc/notes/booster_overstress.md, attempt 29).
+The booster mend lifts each switch gate from the supply at turn-on (XM11), starts XM4 through a smaller XM7, and widens XM2 and the sampler's XM9, and the vcm_switch's XM3. The end-of-hold order opens SS before the shift switches, so the stacked chain no longer floats while SS's gate falls, and B2 no longer sinks to -0.51 V under UP. With the sampler's XM3 also widened to 3 um (attempt 26, commit 8acb7c9) only 12 core devices were past the rule at ff_hot and none at ss_cold, but HD3 rose by about 10 dB, so the sampler's XM3 stays at 1 um (doc/notes/booster_overstress.md, attempt 29). With R1 and R2 setting the sampling instant, a 3 um XM3 left no core device past the rule at ss_cold, but still cost 13 dB of HD3 at tt on the extracted core (doc/notes/sampling_instant_refresh.md, attempts 5 and 6), so it stays at 1 um. The 35 um sampler drew enough from bt at turn-on to put its XM7 at 2.25 V of Vgs at ff_hot with the booster as it was; XM5 at 6 um and XM11 at 3 um brought it back under the rule.
 
 ### Unmet
 
-These devices remain past the rule after the attempts recorded in doc/notes/booster_overstress.md (29 on the boosters) and doc/notes/end_of_hold_order.md (two on the phase order). Each row covers the instances named.
+These devices remain past the rule after the attempts recorded in doc/notes/booster_overstress.md (29 on the boosters), doc/notes/end_of_hold_order.md (two on the phase order) and doc/notes/sampling_instant_refresh.md (XM3 at 3 um again, and XM5 and XM11 widened with the sampler). Each row covers the instances named.
 
 | Devices | Corner | Height | Longest above 1.98 V | When and why |
 |---|---|---|---|---|
-| XM3 of S1, S2 and SS, both sides | ff_hot | 2.29 V Vgd | 0.25 ns | at turn-off, when the falling gate drags bt through XM4 and bb sinks below VSS under XM3's gate at VDD; a wider XM3 holds bb up but fights XM5 and costs 10 dB of HD3 |
-| XM9 of S1 and S2, both sides | ss_cold | 2.22 V Vds | 0.03 ns | at turn-off, when XM10 pulls mid down before the boosted gate follows |
-| XM1 of R1 and R2, both sides | ff_hot | 2.10 V Vgd | 1.42 ns | during track, while the bench steps each input by 0.8 V in 1 ns: C1 and C2 pull B1 and B2 away from VCM against R1 and R2, below their boosted gates. A band-limited full-scale input moves at most 25 mV/ns (a 10 MHz sine), 32 times slower; that case was not simulated |
-| P0, both sides | ff_hot | 1.99 V Vgd (2.03 V for 0.11 ns near the end of track, as trk overshoots) | 0.84 ns | at the start of track, while XN sits about 8 mV below VSS and trk 3 mV above VDD, because CX now carries the charge that SS's turn-off draws; 10 mV past 1.98 V |
-| XM2, XM9, XM10 and XM11 of SS, both sides | ff_hot | 2.02 to 2.04 V | 0.75 ns | as SS turns on at the start of stack; 37 to 60 mV past 1.98 V |
-| standard cells in nonoverlap: or3b_1, and3b_1, and4b_4 and others (10) | ff_hot | 2.45 V Vds | 21.5 ns | the kit's standard-cell netlists give no drain and source areas, so an internal node between series transistors has no junction to load it and floats up to 0.47 V above VDD; a drawn cell's junctions would load it |
+| XM3 of S1, S2 and SS, both sides | ff_hot | 2.27 V Vgd | 0.23 ns | at turn-off, when the falling gate drags bt through XM4 and bb sinks below VSS under XM3's gate at VDD; a wider XM3 holds bb up but fights XM5 and costs 10 dB of HD3 |
+| XM9 of S1 and S2, both sides | ss_cold | 2.21 V Vds | 0.04 ns | at turn-off, when XM10 pulls mid down before the boosted gate follows |
+| XM1 of R1 and R2, both sides | ff_hot | 2.11 V Vgd | 1.43 ns | during track, while the bench steps each input by 0.8 V in 1 ns: C1 and C2 pull B1 and B2 away from VCM against R1 and R2, below their boosted gates. A band-limited full-scale input moves at most 25 mV/ns (a 10 MHz sine), 32 times slower; that case was not simulated |
+| P0, both sides | ff_hot | 2.03 V Vgs | 1.06 ns | at the end of track: with B1 and B2 floating after the sample, the samplers' turn-off pulls T2, B2 and both CX plates down by about 0.23 V, and XN reaches -0.24 V while trk still stands at VDD; before bottom-plate sampling P0 reached 1.99 V of Vgd for 0.84 ns at the start of track |
+| XM2, XM9, XM10 and XM11 of SS, both sides | ff_hot | 2.02 to 2.04 V | 0.98 ns | as SS turns on at the start of stack; 37 to 60 mV past 1.98 V |
+| standard cells in nonoverlap: or3b_1, nand2b_2, and4b_4 (8) | ff_hot | 2.45 V Vds | 21.9 ns | the kit's standard-cell netlists give no drain and source areas, so an internal node between series transistors has no junction to load it and floats up to 0.47 V above VDD; a drawn cell's junctions would load it |

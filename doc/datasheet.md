@@ -28,15 +28,15 @@ A conversion takes eight periods of clk, 6.25 ns each, 50 ns in all. Period 0 be
 
 | Period | Time from the start of period 0 | Step | Sequencer outputs high |
 |---|---|---|---|
-| 0 to 2 | 0 to 18.75 ns | track | track |
+| 0 to 2 | 0 to 18.75 ns | track | track, and refresh from the falling clock edge at 9.375 ns to 12.5 ns |
 | 3 | 18.75 to 25 ns | decide | decide |
 | 4 | 25 to 31.25 ns | shift | pos or neg, from the falling clock edge at 28.125 ns |
 | 5 | 31.25 to 37.5 ns | stack | pos or neg, stack |
 | 6 to 7 | 37.5 to 50 ns | hold | pos or neg, stack, ready |
 
-The input is sampled where track falls at the samplers, just after the rising edge that ends period 2. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
+The input is sampled where track falls at R1 and R2, the switches that tie the bottom plates of C1 and C2 to VCM, just after the rising edge that ends period 2. They open 0.17 to 0.33 ns before the samplers (bottom-plate sampling, the gaps bench's gap_ref_trk_ps), so the instant is set by switches whose input is constant, and close again once the samplers are off, to hold the bottom plates at VCM until the stack and the shift. R1 and R2 also open while refresh is high and close again at 12.5 ns, so that their boosted gates are set on plates that have settled and no longer carry the previous conversion's decision. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
 
-The comparator decides during period 3. One flip-flop samples the decision, or cal_sign when cal_en is high, on the rising edge that ends decide. sign changes on that edge and holds until the same edge of the next conversion, so it is stable while ready is high. pos and neg are loaded from that flip-flop half a period later.
+The comparator decides during period 3, strobed once R1 and R2 hold the bottom plates at VCM again. One flip-flop samples the decision, or cal_sign when cal_en is high, on the rising edge that ends decide. sign changes on that edge and holds until the same edge of the next conversion, so it is stable while ready is high. pos and neg are loaded from that flip-flop half a period later.
 
 The residue settles to within 1 mV of its final value 5 ns after the rising edge that begins stack (the settling row, judged at ss_cold). It is valid from the rise of ready to the edge that ends period 7, where track rises for the next conversion. Your SAR must sample it while ready is high. The testbenches read it 0.5 ns before ready falls.
 
