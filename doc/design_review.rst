@@ -183,7 +183,7 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - the ``overstress`` bench at ff_hot and ss_cold by ``make blocks``, recorded in ``doc/blocks.md``
    * - The sampling instant moves with the previous decision D1' (-2.69, -5.34 and -1.78 mV per V/ns of input slope at tt, ss_cold and ff_hot) and with the signal, so HD2 set SFDR at tt and ss_cold and most of HD3 is dynamic.
      - HD2 and the dynamic HD3 set SFDR at every corner
-     - R1 and R2 open 0.16 to 0.31 ns before S1 and S2, so the instant is set by switches whose input is VCM. Bottom-plate sampling alone left k1 at 7.06 mV per V/ns, because the memory sat in R1's boosted gate, so R1 and R2 also open in the second half of period 1 (the sequencer's new output refresh) and close again on settled plates. k1 is 0.34 +/- 0.07 mV per V/ns at ss_cold; SFDR is 82.6, 79.3 and 79.6 dB at tt, ss_cold and ff_hot, with HD2 at -90.8, -88.9 and -94.7 dBc (doc/notes/sampling_instant_refresh.md).
+     - R1 and R2 open 0.17 to 0.33 ns before S1 and S2, so the instant is set by switches whose input is VCM. Bottom-plate sampling alone left k1 at 7.06 mV per V/ns, because the memory sat in R1's boosted gate, so R1 and R2 also open in the second half of period 1 (the sequencer's new output refresh) and close again on settled plates. k1 is -0.60 mV per V/ns at ss_cold, but with a standard error of 1.24, so ``aperture_memory`` stays on ``signoff/pending``. SFDR is 86.6 and 82.1 dB at tt and ff_hot, with HD2 at -94.7 and -92.9 dBc (doc/notes/sampling_instant_refresh.md, doc/blocks.md).
      - the aperture deck of the ``model`` bench at every corner on the extracted core; ``sfdr`` prints ``hd2_dbc`` and ``hd3_dbc``
    * - The function and transfer benches ran the same sixteen DC conversions at every corner, and a CPU budget in minutes could not be judged on a machine whose speed varies by 1.9 times.
      - the 120 minute CI limit on a 2-core machine
@@ -203,7 +203,7 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - the ``overstress`` bench at ff_hot and ss_cold
    * - The aperture deck's twelve conversions resolve the previous-decision slope term only to about 0.2 to 0.35 mV per V/ns, so a 1 mV per V/ns target would pass or fail by chance.
      - the memory target cannot be judged
-     - The deck converts 24 conversions after its lead-in: ramps of 80 mV/ns that meet every pair of decisions twice, after a level of +/-0.7 V and after vd = 0, with a 50 ps largest timestep. The fit prints each term's standard error and refuses fewer than 8 degrees of freedom; k1's is 0.07 mV per V/ns at ss_cold.
+     - The deck converts 24 conversions after its lead-in: ramps of 80 mV/ns that meet every pair of decisions twice, after a level of +/-0.7 V and after vd = 0, with a 50 ps largest timestep. The fit prints each term's standard error and refuses fewer than 8 degrees of freedom. k1's error was 0.07 mV per V/ns at ss_cold without the re-close of R1 and R2 after the sample, and is 1.24 with it, where the fit leaves 0.34 mV of residuals.
      - the aperture deck at ss_cold
    * - Taking the transfer bench out left the datasheet reading its waves.
      - ``make datasheet`` broken
@@ -211,13 +211,13 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - ``make datasheet`` and ``tests/test_datasheet.py``
    * - Re-closing R1 and R2 for bottom-plate sampling would charge four boosters twice a conversion against 46 uW of power margin, and the plan's power budget lay 134 uW under the measured power.
      - the power row
-     - The switches are fingered first, then the boosters mended, then the sampling instant taken on the final booster. The power line of the plan is restated from the measured split, and the ``power`` bench measures the split by block. The refresh of R1 and R2 does charge their boosters twice a conversion, because bottom-plate sampling alone kept the memory; the stage draws 0.398 mW at tt with it.
+     - The switches are fingered first, then the boosters mended, then the sampling instant taken on the final booster. The power line of the plan is restated from the measured split, and the ``power`` bench measures the split by block. The refresh of R1 and R2 and their re-close after the sample do charge their boosters three times a conversion, because bottom-plate sampling alone kept the memory and floating bottom plates failed the comparator; the stage draws 0.457 mW at tt.
      - ``sfdr`` prints ``power_mw`` at tt; the ``power`` bench at tt by ``make blocks``
    * - Bottom-plate sampling alone keeps the previous decision: the charge is frozen with the drop across R1 and R2, whose boosted gates were set while the plates around them still moved from the last residue. Closing R1 and R2 later instead lets B1 and B2 wander up to 0.8 V from VCM, and R1 then closes on them at 2.24 V of Vgd.
      - the memory target and the device voltages
-     - R1 and R2 close at the start of track, open in the second half of period 1 and close again in period 2, and open for good before S1 and S2. The sequencer gains the output refresh, which the plan's port list of the sequencer and the phase generator did not have.
+     - R1 and R2 close at the start of track, open in the second half of period 1 and close again in period 2, and open before S1 and S2 at the sample. The sequencer gains the output refresh, which the plan's port list of the sequencer and the phase generator did not have.
      - the aperture deck at ss_cold; ``logic`` checks refresh in every period; ``gaps`` prints the R1 and R2 gates in the refresh
-   * - With B1 and B2 floating after the sample, the samplers' turn-off pulls T2, B2 and the CX plates down together by about 0.23 V at ff_hot, so XN reaches -0.24 V and P0 sees 2.03 V of Vgs for 1.06 ns.
-     - node_range margin falls from 0.110 to 0.056 V at ff_hot; one more overstress case
-     - The charge on C2 and CX does not change, so the residue does not move. node_range is met at every corner; P0 stays on ``device_voltage`` in ``signoff/pending``.
-     - ``swing`` at every corner; ``overstress`` at ff_hot
+   * - With B1 and B2 floating after the sample, the samplers' turn-off pulled the top plates down with the bottom plates: the comparator's inputs fell by 0.35 V at the cold, low-supply crossings, where it decided +0.02 and +0.1 V as negative (function 14 of 16), and XN reached -0.24 V at ff_hot.
+     - breaks function at three crossings of the ranges; node_range margin falls from 0.110 to 0.053 V at ff_hot; P0 at 2.03 V of Vgs for 1.06 ns
+     - R1 and R2 close again once the samplers are off and hold the bottom plates at VCM until the stack and the shift, and the strobe waits for R1's phase and eight buffers (1.48 ns after the samplers at ss_cold, past the plan's 500 ps, with 4.8 ns left to decide). Every crossing converts 16 of 16. The XN dip at the sample remains (node_range is met at every corner), and P0 stays on ``device_voltage``.
+     - ``function`` in ``make crossings``; ``swing`` at every corner; ``overstress`` at ff_hot; ``gaps`` prints gap_trk_ref_ps

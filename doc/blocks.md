@@ -38,21 +38,41 @@ The gaps bench drives the phase generator from PWL sequencer outputs through buf
 
 | Gap (ps) | tt | ss_cold | ff_hot | Plan |
 |---|---|---|---|---|
-| R1 and R2 off to S1 and S2 off, at the sample (gap_ref_trk_ps) | 207 | 313 | 163 | 150 to 500 |
-| S1 off to strobe on | 233 | 416 | 168 | 150 to 500 |
-| down shift off to R2 on (pos) | 268 | 413 | 207 | 150 to 500 |
+| R1 and R2 off to S1 and S2 off, at the sample (gap_ref_trk_ps) | 216 | 330 | 174 | 150 to 500 |
+| S1 and S2 off to R1 and R2 on again after the sample (gap_trk_ref_ps) | 361 | 627 | 253 | 150 to 500 |
+| S1 off to strobe on | 889 | 1482 | 674 | 150 to 500 |
+| R2 off to the down shift on (pos) | 246 | 405 | 172 | 150 to 500 |
+| down shift off to R2 on (pos) | 257 | 397 | 199 | 150 to 500 |
 | down shift off to P0 on, end of hold (pos) | 252 | 362 | 204 | 150 to 500 |
-| up shift off to R2 on (neg) | 279 | 459 | 207 | 150 to 500 |
-| up shift off to P0 on, end of hold (neg) | 263 | 408 | 203 | 150 to 500 |
-| SS off to R1 on | 245 | 409 | 174 | 150 to 500 |
+| R2 off to the up shift on (neg) | 242 | 387 | 164 | 150 to 500 |
+| up shift off to R2 on (neg) | 271 | 449 | 201 | 150 to 500 |
+| up shift off to P0 on, end of hold (neg) | 262 | 406 | 202 | 150 to 500 |
+| R1 off to SS on | 307 | 497 | 217 | 150 to 500 |
+| SS off to R1 on | 273 | 454 | 194 | 150 to 500 |
 | SS off to the down shift off, end of hold (pos) | 297 | 478 | 215 | 150 to 500 |
 | SS off to the up shift off, end of hold (neg) | 213 | 387 | 153 | 150 to 500 |
 
-The table is from `signoff sim signoff/kavos.toml gaps --corner tt,ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with bottom-plate sampling and the refresh of R1 and R2 (doc/notes/sampling_instant_refresh.md). Every gap lies within the plan at its corner: at least 153 ps at ff_hot and at most 478 ps at ss_cold. R1 and R2 now open when track ends, so their gaps to the stack and the shift (9.3 to 12.5 ns) are set by the sequencer's periods and are printed but left out of gap_min_ps and gap_max_ps, as are track's gaps to the shift. The sample is taken where R1 and R2 open: the sampler phase passes two buffers more than their enables, so S1 and S2 open 163 to 313 ps later, measured from R1 and R2 at VCM + 0.3 V to the samplers at 0.3 V above the top of the input range (1.6 V), the earliest they can leave conduction. In the refresh, R1's and R2's gates are at 0 V (54 ns), and they stand at 2.45 V (ss_cold), 2.62 V (tt) and 2.78 V (ff_hot) again at the end of track. SS conducted 0.58 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8 to 14 mV is the edge of one crossing the other's low level).
+The table is from `signoff sim signoff/kavos.toml gaps --corner tt,ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample (doc/notes/sampling_instant_refresh.md). Every gap is at least 153 ps at ff_hot. Two are longer than the plan's 500 ps at ss_cold, on purpose: R1 and R2 close again after the sample through their boosters (627 ps), and the strobe waits for R1's phase and eight buffers after that, so that the comparator reads the top plates with B1 back at VCM (1482 ps, which leaves the comparator 4.8 ns of decide). Those two are in gap_max_ps. The sample is taken where R1 and R2 open: the sampler phase passes five buffers, so S1 and S2 open 174 to 330 ps later, measured from R1 and R2 at VCM + 0.3 V to the samplers at 0.3 V above the top of the input range (1.6 V); R1 and R2 close again 253 to 627 ps after the samplers pass 0.3 V above the bottom of the range (0.8 V). In the refresh, R1's and R2's gates are at 0 V (54 ns), and they stand at 2.45 V (ss_cold), 2.62 V (tt) and 2.78 V (ff_hot) again at the end of track. SS conducted 0.97 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8 to 13 mV is the edge of one crossing the other's low level).
 
-Before this change (commit 8acb7c9 and the cells of attempt 29), when R1 and R2 stayed closed to the stack and the shift, the gaps were 159 to 225 ps at ff_hot and 361 to 489 ps at ss_cold, and R1 off to SS on and R2 off to the shifts were gaps of the break-before-make logic. The gaps of 2026-12-23, before the fingers, the booster mend and the end-of-hold order, were 155 to 230 ps at ff_hot and 361 to 489 ps at ss_cold.
+Before this change (commit 8acb7c9 and the cells of attempt 29) the gaps were 159 to 225 ps at ff_hot and 361 to 489 ps at ss_cold. The gaps of 2026-12-23, before the fingers, the booster mend and the end-of-hold order, were 155 to 230 ps at ff_hot and 361 to 489 ps at ss_cold.
 
 Before the NAND complement enables, six gaps at ss_cold reached 509 to 1300 ps, because the complement enables of R1 and R2 came from OR gates that rose late, so the gate pull-down of each vcm_switch fought its booster at turn-on.
+
+## Sampling instant
+
+The stage samples where R1 and R2 open, before S1 and S2 (bottom-plate sampling). R1 and R2 also open in the second half of period 1 and close again on settled plates, and close once more after the sample (doc/notes/sampling_instant_refresh.md, which lists the twelve attempts). The sfdr bench prints hd2_dbc and hd3_dbc beside sfdr_db at every corner and mismatch sample. The aperture terms come from the model bench's aperture deck (python/kavos/aperture.py), k1 being the previous decision's slope term and k0 the present one's.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| k1 (mV per V/ns) | 4.39 | CI_K1_TT | 6.06 | -0.60 +/- 1.24 | 2.76 | CI_K1_FF |
+| k0 (mV per V/ns) | 0.17 | CI_K0_TT | -0.09 | CI_K0_SS | -0.35 | CI_K0_FF |
+| HD2 (dBc) | -76.4 | -94.7 | -72.3 | CI_HD2_SS | -80.7 | -92.9 |
+| HD3 (dBc) | -88.1 | -86.6 | -84.7 | CI_HD3_SS | -82.6 | -82.1 |
+| SFDR (dB) | 76.4 | 86.6 | 72.3 | CI_SFDR_SS | 80.7 | 82.1 |
+
+Before is commit 0d3114c: the spectra recomputed from the sfdr records of its whole CI run on 8 cores, and the aperture terms of the model bench on commit 9547f85 (the same circuit). After is the committed circuit: sfdr at tt and ff_hot and the aperture deck at ss_cold from `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 2026-12-24, the other cells from the CI run named in doc/cpu.md. All are extracted.
+
+HD2 now lies below -85 dBc at tt and ff_hot. HD3 misses -85 dBc at ff_hot (-82.1 dBc). With the instant taken from VCM, what is left of HD3 is the share of the sample that the samplers still take when they open (the top plate's load to ground and B1's, about 6 % of C1) together with the samplers' on-resistance, which follows the input through the body effect, and the current that XM3 draws from the input through XM5 at turn-off. A wider sampler lowers HD3 at one corner and raises it at another (attempts 9 to 11), and a wider XM3 raised HD3 by 13 dB at tt.
 
 ## Sequencer and phase generator race
 
@@ -76,29 +96,29 @@ The figures below are from `signoff sim signoff/kavos.toml power --corner tt --s
 
 | Block | Figure | f0486cf | 5b20835, before the mend | 8acb7c9, attempt 26 | attempt 29, before the refresh | as committed, with the refresh |
 |---|---|---|---|---|---|---|
-| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 268.4 uW | 162.7 uW | 210.3 uW | 202.3 uW | 209.8 uW |
-| phase drivers (nonoverlap) | power_drivers_mw | 123.2 uW | 110.0 uW | 118.3 uW | 117.3 uW | 144.7 uW |
+| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 268.4 uW | 162.7 uW | 210.3 uW | 202.3 uW | 236.0 uW |
+| phase drivers (nonoverlap) | power_drivers_mw | 123.2 uW | 110.0 uW | 118.3 uW | 117.3 uW | 177.2 uW |
 | sequencer | power_sequencer_mw | 35.6 uW | 35.6 uW | 35.9 uW | 35.9 uW | 41.1 uW |
-| sign comparator | power_comparator_mw | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW | 2.7 uW |
-| stage supply, the sum of the four | power_total_mw | 430.2 uW | 311.3 uW | 367.6 uW | 358.6 uW | 398.4 uW |
-| vcm and vhalf | power_references_mw | 31.8 uW | 26.1 uW | 25.1 uW | 24.9 uW | 30.0 uW |
+| sign comparator | power_comparator_mw | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW |
+| stage supply, the sum of the four | power_total_mw | 430.2 uW | 311.3 uW | 367.6 uW | 358.6 uW | 457.3 uW |
+| vcm and vhalf | power_references_mw | 31.8 uW | 26.1 uW | 25.1 uW | 24.9 uW | 36.7 uW |
 
-The columns before the last are from the commits named above, and the last from `signoff sim signoff/kavos.toml power --corner tt --samples 0` of 2026-12-24 on the cells as committed: bottom-plate sampling, the refresh of R1 and R2 in the second half of period 1 and the 35 um samplers (doc/notes/sampling_instant_refresh.md). The refresh charges the four boosters of R1 and R2 twice in each conversion, and their two phase drivers switch twice more: the drivers rose by 27 uW and the sequencer, which gained the refresh flip-flop, by 5 uW, while the core's boosters rose by 8 uW with the refresh and the wider samplers together. The stage draws 0.398 mW at tt against the 0.46 mW budget, and the sfdr bench at tt on the same circuit printed power_mw = 0.3990. The shorter risers took about 100 uW off the boosters, which charge their gate and pg wiring in every conversion. The mend added 40 uW there: XM11 lifts each gate from the supply before the boost capacitor takes over, and the wider XM2 adds to the nodes each booster charges. The stage draws 0.359 mW at tt against the 0.46 mW budget. The sfdr bench at tt on the same circuits printed power_mw = 0.4314 (f0486cf), 0.3123 (5b20835), 0.3676 (8acb7c9) and 0.3592 (attempt 29), within 1.2 uW of each sum. The sfdr bench averages 32 conversions of the sine, and its supply also feeds the next stage's comparator (6 nW). The earlier split in doc/notes/power_extracted_core.md (305, 120, 84 and 3 uW) was measured before the sequencer was synthesized to single-drive cells and before the fingers.
+The columns before the last are from the commits named above, and the last from `signoff sim signoff/kavos.toml power --corner tt --samples 0` of 2026-12-24 on the cells as committed: bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample, and the 35 um samplers (doc/notes/sampling_instant_refresh.md). R1 and R2 now close three times a conversion, so their four boosters charge three times and their two phase drivers switch three times as often: the drivers rose by 60 uW, the core's boosters by 34 uW (with the wider samplers) and the sequencer, which gained the refresh flip-flop, by 5 uW. The stage draws 0.457 mW at tt against the 0.46 mW budget, and the sfdr bench at tt on the same circuit printed power_mw = 0.4581. With the refresh alone, before the re-close, the same bench gave 0.398 mW. The shorter risers took about 100 uW off the boosters, which charge their gate and pg wiring in every conversion. The mend added 40 uW there: XM11 lifts each gate from the supply before the boost capacitor takes over, and the wider XM2 adds to the nodes each booster charges. The stage draws 0.359 mW at tt against the 0.46 mW budget. The sfdr bench at tt on the same circuits printed power_mw = 0.4314 (f0486cf), 0.3123 (5b20835), 0.3676 (8acb7c9) and 0.3592 (attempt 29), within 1.2 uW of each sum. The sfdr bench averages 32 conversions of the sine, and its supply also feeds the next stage's comparator (6 nW). The earlier split in doc/notes/power_extracted_core.md (305, 120, 84 and 3 uW) was measured before the sequencer was synthesized to single-drive cells and before the fingers.
 
 ## Device voltages
 
 The overstress bench (`benches/overstress.sp`) runs the whole stage from a supply ramp and reset through six conversions of full scale, two shifted down, two up, then one of each, and saves the terminal nets of every MOSFET under kavos_core (every device inside each bootstrap_switch and vcm_switch included) and nonoverlap. python/kavos/overstress.py lists the MOSFETs from the netlist the deck simulated, then gives each device's largest |Vgs|, |Vgd| and |Vds| and its time above 1.98 V, the longest stretch and the total, with crossings interpolated between timepoints. A device breaks the rule when any of the three exceeds 2.18 V, or stays above 1.98 V for 0.5 ns or more. Gate to bulk is left out. Time above 1.98 V is counted from 1.981 V, because rail nodes of the transient sit microvolts above VDD for tens of nanoseconds, inside the solver's tolerance. The bench also prints the largest forward bias of any source or drain junction, over the whole record and from the first conversion on.
 
-If you change a cell, regenerate the list of saved nets with `python3 python/overstress_nodes.py` (make blocks does it, and a unit test fails while the list is stale). The raw record holds 191 nets at about 8200 timepoints.
+If you change a cell, regenerate the list of saved nets with `python3 python/overstress_nodes.py` (make blocks does it, and a unit test fails while the list is stale). The raw record holds 221 nets.
 
 Runs: `signoff sim signoff/kavos.toml overstress --corner ff_hot,ss_cold --samples 0 --schematic` of 2026-12-24, on the fingered cells of commit f0486cf (before), on the mended boosters of doc/notes/booster_overstress.md (attempt 29) with the end-of-hold order of doc/notes/end_of_hold_order.md (after), and on the cells as committed (now): bottom-plate sampling, the refresh of R1 and R2, and the 35 um samplers with XM5 at 6 um and XM11 at 3 um. `make blocks` runs the same bench at both corners. These are schematic figures.
 
 | Figure | ff_hot before | ff_hot after | ff_hot now | ss_cold before | ss_cold after | ss_cold now |
 |---|---|---|---|---|---|---|
-| MOSFETs judged (core, drivers, standard cells in nonoverlap) | 148, 52, 144 | 162, 60, 152 | 162, 60, 158 | 148, 52, 144 | 162, 60, 152 | 162, 60, 158 |
+| MOSFETs judged (core, drivers, standard cells in nonoverlap) | 148, 52, 144 | 162, 60, 152 | 162, 60, 216 | 148, 52, 144 | 162, 60, 152 | 162, 60, 216 |
 | core devices past the rule | 72 | 20 | 20 | 4 | 4 | 4 |
 | driver devices past the rule | 0 | 0 | 0 | 0 | 0 | 0 |
-| standard-cell devices past the rule | 16 | 10 | 8 | 0 | 0 | 0 |
+| standard-cell devices past the rule | 16 | 10 | 14 | 0 | 0 | 0 |
 | largest \|Vgs\|, \|Vgd\| or \|Vds\| in the core | 2.49 V, Vgs of UP | 2.29 V, Vgd of XM3 in S1 and S2 | 2.27 V, Vgd of XM3 in S1 and S2 | 2.28 V, Vds of XM9 in S1 | 2.22 V, Vds of XM9 in S1 (33 ps above 1.98 V) | 2.21 V, Vds of XM9 in S1 (36 ps above 1.98 V) |
 | largest forward bias, whole record | 0.70 V | 0.73 V | 0.73 V | 0.95 V | 1.01 V | 1.01 V |
 | largest forward bias from the first conversion | 0.66 V | 0.53 V | 0.54 V | 0.58 V | 0.47 V | 0.47 V |
@@ -118,4 +138,4 @@ These devices remain past the rule after the attempts recorded in doc/notes/boos
 | XM1 of R1 and R2, both sides | ff_hot | 2.11 V Vgd | 1.43 ns | during track, while the bench steps each input by 0.8 V in 1 ns: C1 and C2 pull B1 and B2 away from VCM against R1 and R2, below their boosted gates. A band-limited full-scale input moves at most 25 mV/ns (a 10 MHz sine), 32 times slower; that case was not simulated |
 | P0, both sides | ff_hot | 2.03 V Vgs | 1.06 ns | at the end of track: with B1 and B2 floating after the sample, the samplers' turn-off pulls T2, B2 and both CX plates down by about 0.23 V, and XN reaches -0.24 V while trk still stands at VDD; before bottom-plate sampling P0 reached 1.99 V of Vgd for 0.84 ns at the start of track |
 | XM2, XM9, XM10 and XM11 of SS, both sides | ff_hot | 2.02 to 2.04 V | 0.98 ns | as SS turns on at the start of stack; 37 to 60 mV past 1.98 V |
-| standard cells in nonoverlap: or3b_1, nand2b_2, and4b_4 (8) | ff_hot | 2.45 V Vds | 21.9 ns | the kit's standard-cell netlists give no drain and source areas, so an internal node between series transistors has no junction to load it and floats up to 0.47 V above VDD; a drawn cell's junctions would load it |
+| standard cells in nonoverlap: or3b_1, nand2b_2, and4b_4, o21a_1, and4bb_1, nand4bb_1 (14) | ff_hot | 2.45 V Vds | 21.7 ns | the kit's standard-cell netlists give no drain and source areas, so an internal node between series transistors has no junction to load it and floats up to 0.47 V above VDD; a drawn cell's junctions would load it |

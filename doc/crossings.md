@@ -27,3 +27,7 @@ Run: `make crossings` (`signoff run crossings/crossings.toml`) of 2026-12-23, sc
 | good conversions (function) | at least 16 | 16 | 16 | 16 | 16 | 16 |
 
 No block stopped working or missed a row at a crossing, so no crossing was added to the sign-off. The largest gap is printed by the gaps bench and is not a row of the file; R1's gate stood at 2.43 to 2.78 V before the first stack at every crossing.
+
+## Bottom-plate sampling
+
+`make crossings` was run on 2026-12-24 on the circuit with bottom-plate sampling and the refresh of R1 and R2 but before their re-close after the sample. It ended in SIGNOFF FAIL: function converted 14 of 16 at ss_cold_low_rc, fs_cold_low_vdd and sf_cold_low_vdd, because the comparator, whose inputs the samplers' turn-off pulled down by 0.35 V while B1 and B2 floated, decided +0.02 and +0.1 V as negative. The other rows of that run were met. With the re-close and the strobe after it, `signoff sim crossings/crossings.toml function --corner C --samples 0` converted 16 of 16 at all five crossings with four strobe buffers, and at ss_cold_low_rc and fs_cold_low_vdd with the eight that are committed. The whole file was not run again on the committed circuit.

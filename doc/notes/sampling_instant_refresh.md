@@ -16,7 +16,7 @@ R1 and R2 close at the start of track as before, so B1 and B2 stay at VCM while 
 
 Once the sampler phase has fallen, R1 and R2 close again and hold B1 and B2 at VCM until the stack and the shift, as before this change, and the comparator's strobe waits for R1's phase. Without that re-close (attempts 4 to 11), B1 and B2 floated from the sample on, and the samplers' turn-off pulled the top plates down with them: the comparator's inputs fell by 0.35 V at the cold, low-supply crossings (schematic), where it decided +0.02 and +0.1 V as negative in the first two conversions (make crossings: function 14 of 16 at ss_cold_low_rc, fs_cold_low_vdd and sf_cold_low_vdd), and XN reached -0.24 V at ff_hot, which halved the swing bench's node margin. With the re-close every crossing converts 16 of 16.
 
-Re-closing R1 and R2 charges their four boosters again, twice more in each conversion. The architecture rejected a re-close before decide for that cost. The power bench's figures are in doc/blocks.md; the stage stays under the 0.46 mW budget at tt.
+Re-closing R1 and R2 charges their four boosters again, twice more in each conversion. The architecture rejected a re-close before decide for that cost. The stage draws 0.457 mW at tt (power bench, extracted core), against 0.359 mW before and the 0.46 mW budget.
 
 With the instant taken from VCM, what remains of HD3 is mostly the tracking lag through S1 and S2, whose on-resistance follows the input through the body effect, and the current that XM3 draws from the input through XM5 at turn-off while S1 and S2 still conduct. The sampler's main device is now seven 5 um fingers (35 um), and XM5 and XM11 were widened with it. XM3 stays at 1 um.
 
@@ -38,8 +38,8 @@ Every run is `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 20
 | 9 | as 8 with two buffers on the sampler phase | 1.34 +/- 0.13 | 90.7, 76.6, 80.1 | -90.7, -82.0, -90.3 | -96.3, -76.6, -80.1 |
 | 10 | as 6 with two buffers | 0.39 +/- 0.22 | 86.3, 73.6, 78.9 | -88.4, -73.6, -90.6 | -86.3, -78.9, -78.9 |
 | 11 | as 10 with 35 um samplers | 0.34 +/- 0.07 | 82.6, 79.3, 79.6 | -90.8, -88.9, -94.7 | -82.6, -84.1, -79.6 |
-| 12, committed | as 11, with R1 and R2 closed again after the sample, the strobe after them and five buffers on the sampler phase | K1_FINAL | SFDR_FINAL | HD2_FINAL | HD3_FINAL |
+| 12, committed | as 11, with R1 and R2 closed again after the sample, the strobe after them and five buffers on the sampler phase | -0.60 +/- 1.24, with 0.34 mV of residuals | 86.6, (CI), 82.1 | -94.7, (CI), -92.9 | -86.6, (CI), -82.1 |
 
 Attempt 4 took the previous input's settling into period 2. B1 then floated from 5 ns into track on what was left of the input's own settling (its time constant is about 1.3 ns at ss_cold through the 50 ohm source and R1 and R2), which the re-closed R1 could not remove in period 2. With the second half of period 1 alone, B1 settles for about 8 ns before it floats. A third buffer on the sampler phase (attempts 5 to 8) lengthened the time between R1 and S1 opening and cost 2.7 dB of HD3 at ss_cold (attempts 8 and 9). XM3 at 3 um, which relieves its Vgd at ff_hot, cost 13 dB of HD3 at tt (attempts 5 and 6). On the schematic core at ss_cold, XM3 at 3 um had cost nothing (-83.3 against -82.8 dBc), so that corner alone did not show it.
 
-LIMITS_FINAL The largest spur of attempt 11 at ss_cold (-79.3 dBc) was neither HD2 nor HD3. At tt and ff_hot HD3 sets SFDR, at -82.6 and -79.6 dBc, short of the -85 dBc aim. The sampler's width moves HD3 at the three corners in different directions (attempts 9, 10 and 11), so the committed width is the one with the best worst corner and k1 under 1 mV per V/ns.
+On the committed circuit the aperture fit leaves 0.34 mV of residuals, so k1's standard error (1.24 mV per V/ns) misses the 0.3 target, although k1 itself is within 1 mV per V/ns. The re-close after the sample is the only change from attempt 11, where the residuals were 18 uV; why it adds them was not found. The figures of attempt 12 at ss_cold are those of the CI run (doc/blocks.md). With four strobe buffers in place of eight, the same circuit gave SFDR 79.8 dB at ss_cold (HD2 -82.8, HD3 -79.8 dBc), but the comparator decided +20 mV as negative at tt. The largest spur of attempt 11 at ss_cold (-79.3 dBc) was neither HD2 nor HD3. At tt and ff_hot HD3 sets SFDR, at -82.6 and -79.6 dBc, short of the -85 dBc aim. The sampler's width moves HD3 at the three corners in different directions (attempts 9, 10 and 11), so the committed width is the one with the best worst corner and k1 under 1 mV per V/ns.
