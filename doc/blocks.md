@@ -64,15 +64,15 @@ The stage samples where R1 and R2 open, before S1 and S2 (bottom-plate sampling)
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
-| k1 (mV per V/ns) | 4.39 | CI_K1_TT | 6.06 | -0.60 +/- 1.24 | 2.76 | CI_K1_FF |
-| k0 (mV per V/ns) | 0.17 | CI_K0_TT | -0.09 | CI_K0_SS | -0.35 | CI_K0_FF |
-| HD2 (dBc) | -76.4 | -94.7 | -72.3 | CI_HD2_SS | -80.7 | -92.9 |
-| HD3 (dBc) | -88.1 | -86.6 | -84.7 | CI_HD3_SS | -82.6 | -82.1 |
-| SFDR (dB) | 76.4 | 86.6 | 72.3 | CI_SFDR_SS | 80.7 | 82.1 |
+| k1 (mV per V/ns) | 4.39 | not read | 6.06 | -0.60 +/- 1.24 | 2.76 | not read |
+| k0 (mV per V/ns) | 0.17 | not read | -0.09 | 0.73 +/- 1.06 | -0.35 | not read |
+| HD2 (dBc) | -76.4 | -94.7 | -72.3 | -81.1 | -80.7 | -92.9 |
+| HD3 (dBc) | -88.1 | -86.6 | -84.7 | -78.4 | -82.6 | -82.1 |
+| SFDR (dB) | 76.4 | 86.6 | 72.3 | 78.4 | 80.7 | 82.1 |
 
-Before is commit 0d3114c: the spectra recomputed from the sfdr records of its whole CI run on 8 cores, and the aperture terms of the model bench on commit 9547f85 (the same circuit). After is the committed circuit: sfdr at tt and ff_hot and the aperture deck at ss_cold from `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 2026-12-24, the other cells from the CI run named in doc/cpu.md. All are extracted.
+Before is commit 0d3114c: the spectra recomputed from the sfdr records of its whole CI run on 8 cores, and the aperture terms of the model bench on commit 9547f85 (the same circuit). After is the committed circuit: sfdr at tt and ff_hot and the aperture deck at ss_cold from `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 2026-12-24, and sfdr at ss_cold from the whole CI run of commit 10cddd3 on 8 cores (fresh clone, empty HOME), which gave the same figures at tt and ff_hot. All are extracted. The aperture terms at tt and ff_hot come from that run's model bench, which had not finished when this page was written, so they are marked not read. In the same run the mismatch samples at tt gave SFDR 89.8, 85.1 and 90.5 dB for samples 1, 2 and 4 (HD2 -92.2, -87.4 and -90.5 dBc, HD3 -89.8, -85.1 and -91.7 dBc); samples 3 and 5 had not finished.
 
-HD2 now lies below -85 dBc at tt and ff_hot. HD3 misses -85 dBc at ff_hot (-82.1 dBc). With the instant taken from VCM, what is left of HD3 is the share of the sample that the samplers still take when they open (the top plate's load to ground and B1's, about 6 % of C1) together with the samplers' on-resistance, which follows the input through the body effect, and the current that XM3 draws from the input through XM5 at turn-off. A wider sampler lowers HD3 at one corner and raises it at another (attempts 9 to 11), and a wider XM3 raised HD3 by 13 dB at tt.
+HD2 now lies below -85 dBc at tt and ff_hot and misses it at ss_cold (-81.1 dBc). HD3 misses -85 dBc at ss_cold (-78.4 dBc) and ff_hot (-82.1 dBc). With the instant taken from VCM, what is left of HD3 is the share of the sample that the samplers still take when they open (the top plate's load to ground and B1's, about 6 % of C1) together with the samplers' on-resistance, which follows the input through the body effect, and the current that XM3 draws from the input through XM5 at turn-off. A wider sampler lowers HD3 at one corner and raises it at another (attempts 9 to 11), and a wider XM3 raised HD3 by 13 dB at tt.
 
 ## Sequencer and phase generator race
 

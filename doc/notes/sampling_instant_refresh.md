@@ -38,7 +38,7 @@ Every run is `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 20
 | 9 | as 8 with two buffers on the sampler phase | 1.34 +/- 0.13 | 90.7, 76.6, 80.1 | -90.7, -82.0, -90.3 | -96.3, -76.6, -80.1 |
 | 10 | as 6 with two buffers | 0.39 +/- 0.22 | 86.3, 73.6, 78.9 | -88.4, -73.6, -90.6 | -86.3, -78.9, -78.9 |
 | 11 | as 10 with 35 um samplers | 0.34 +/- 0.07 | 82.6, 79.3, 79.6 | -90.8, -88.9, -94.7 | -82.6, -84.1, -79.6 |
-| 12, committed | as 11, with R1 and R2 closed again after the sample, the strobe after them and five buffers on the sampler phase | -0.60 +/- 1.24, with 0.34 mV of residuals | 86.6, (CI), 82.1 | -94.7, (CI), -92.9 | -86.6, (CI), -82.1 |
+| 12, committed | as 11, with R1 and R2 closed again after the sample, the strobe after them and five buffers on the sampler phase | -0.60 +/- 1.24, with 0.34 mV of residuals | 86.6, 78.4, 82.1 | -94.7, -81.1, -92.9 | -86.6, -78.4, -82.1 |
 
 Attempt 4 took the previous input's settling into period 2. B1 then floated from 5 ns into track on what was left of the input's own settling (its time constant is about 1.3 ns at ss_cold through the 50 ohm source and R1 and R2), which the re-closed R1 could not remove in period 2. With the second half of period 1 alone, B1 settles for about 8 ns before it floats. A third buffer on the sampler phase (attempts 5 to 8) lengthened the time between R1 and S1 opening and cost 2.7 dB of HD3 at ss_cold (attempts 8 and 9). XM3 at 3 um, which relieves its Vgd at ff_hot, cost 13 dB of HD3 at tt (attempts 5 and 6). On the schematic core at ss_cold, XM3 at 3 um had cost nothing (-83.3 against -82.8 dBc), so that corner alone did not show it.
 
