@@ -74,7 +74,8 @@ Rpin node value 1e12 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt = 8
+* 13 significant digits: ngspice steps a few fs past a breakpoint, which 9 digits print as the same time
+option numdgt = 12
 save v(outpb) v(outnb)
 @SAVE@
 tran 20p 60n 0 0.1n

@@ -59,7 +59,8 @@ Xsar outp outn 0 sar_q sar_qb vdd_next 0 strongarm
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt = 8
+* 13 significant digits: ngspice steps a few fs past a breakpoint, which 9 digits print as the same time
+option numdgt = 12
 save v(src_p) v(src_n) v(outp) v(outn) v(trk) v(ready) v(sign)
 + v(vdd_core) i(vcore) v(vdd_drivers) i(vdrivers) v(vdd_sequencer) i(vsequencer) v(vdd_comparator) i(vcomparator)
 + v(vdd_next) i(vnext) v(vcm_source) i(vcm) v(vhalf_source) i(vhalf)

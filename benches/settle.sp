@@ -39,7 +39,8 @@ Bsn src_n 0 V = {vcm} - v(dc_half)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt = 8
+* 13 significant digits: ngspice steps a few fs past a breakpoint, which 9 digits print as the same time
+option numdgt = 12
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign) v(clk) v(xdut.stack)
 tran 20p 447n 0 0.1n
 rusage all

@@ -43,7 +43,8 @@ Bsn src_n 0 V = {vcm} - v(dc_half) - v(fade)*v(sine_half)
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt = 8
+* 13 significant digits: ngspice steps a few fs past a breakpoint, which 9 digits print as the same time
+option numdgt = 12
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
 + v(xdut.xcore.b1p) v(xdut.xcore.t2p) v(xdut.xcore.b2p) v(xdut.xcore.xpp) v(xdut.xcore.xnp)
 + v(xdut.xcore.b1n) v(xdut.xcore.t2n) v(xdut.xcore.b2n) v(xdut.xcore.xpn) v(xdut.xcore.xnn)

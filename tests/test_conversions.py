@@ -63,7 +63,9 @@ def test_record_roundtrip_and_missing_signal(tmp_path):
         read_table(tmp_path / "waves.txt", required=("xp_p",))
 
 
-@pytest.mark.parametrize("case", ["garbled_waves.txt", "short_row_waves.txt", "no_such_file.txt"])
+# repeated_time_waves.txt: two rows a few fs apart that nine digits print alike,
+# as the sfdr bench once wrote at tt, mismatch sample 3
+@pytest.mark.parametrize("case", ["garbled_waves.txt", "short_row_waves.txt", "repeated_time_waves.txt", "no_such_file.txt"])
 def test_garbled_records_fail(case):
     print(f"case {case}")
     from pathlib import Path
