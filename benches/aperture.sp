@@ -74,16 +74,18 @@ Vdc dc_half 0 PWL(0 0
 Bsp src_p 0 V = {vcm} + v(dc_half)
 Bsn src_n 0 V = {vcm} - v(dc_half)
 
-* Keep the largest timestep at 50 ps. With 250 ps the sampling instant moved by up to 15 ps
-* between ramps at ss_cold, with the solver's step history after each ramp's start, against
-* 0.1 ps with 50 ps; that moved the residue by up to 1.6 mV.
+* Keep the largest timestep at 20 ps. With 250 ps the sampling instant moved by up to 15 ps
+* between ramps at ss_cold, with the solver's step history after each ramp's start, which moved
+* the residue by up to 1.6 mV. With 50 ps the fall of track still moved by up to 24 ps from one
+* conversion to the next at ss_cold, and the fit's residuals were 0.34 mV; with 20 ps every
+* sample falls on the same instant to 0.1 ps and the residuals are 15 uV, for 15 % more time.
 .control
 set wr_singlescale
 set wr_vecnames
 * 13 significant digits: ngspice steps a few fs past a breakpoint, which 9 digits print as the same time
 option numdgt = 12
 save v(src_p) v(src_n) v(outp) v(outn) v(xdut.trk) v(ready) v(sign)
-tran 20p 1297n 0 0.05n
+tran 20p 1297n 0 0.02n
 rusage all
 let src_p = v(src_p)
 let src_n = v(src_n)

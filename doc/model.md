@@ -33,7 +33,7 @@ The `model` bench in `signoff/kavos.toml` runs `python3 python/model_bench.py` o
 | noise | `benches/noise.sp`, written as the noise bench writes it | residue noise |
 | aperture | `benches/aperture.sp`, with the run's kit and netlist in place of its cell includes | m1, m2, k, k1, k0 and k2, and the standard errors of k, k1 and k0 |
 
-Every conversion of the aperture deck has its decision forced through cal_en. After a lead-in come eight groups of three conversions: one at vd = +0.7 or -0.7 V (0.35 V a side) with D1 the sign of its input, then two that pass vd = 0 on a ramp of +80 or -80 mV/ns, 1.7 times the full-scale sine's slope at its zero crossing. Each pair of previous and present decision thus meets each slope twice at vd = 0, once after a level and once after vd = 0, so the previous input is spread over the range. Each level is converted at rest and on both slopes. Every ramp starts 6 ns before the sample and stops 5 ns after it, so what remains of its start and the feedthrough of the input moving in hold are the same on every ramp, and neither side leaves 0.59 V. The deck runs 1297 ns with a largest timestep of 50 ps. At 250 ps the solver's step history moved the sampling instant by up to 15 ps from one ramp to the next, which put up to 1.6 mV on the residue. python/kavos/aperture.py fits
+Every conversion of the aperture deck has its decision forced through cal_en. After a lead-in come eight groups of three conversions: one at vd = +0.7 or -0.7 V (0.35 V a side) with D1 the sign of its input, then two that pass vd = 0 on a ramp of +80 or -80 mV/ns, 1.7 times the full-scale sine's slope at its zero crossing. Each pair of previous and present decision thus meets each slope twice at vd = 0, once after a level and once after vd = 0, so the previous input is spread over the range. Each level is converted at rest and on both slopes. Every ramp starts 6 ns before the sample and stops 5 ns after it, so what remains of its start and the feedthrough of the input moving in hold are the same on every ramp, and neither side leaves 0.59 V. The deck runs 1297 ns with a largest timestep of 20 ps. At 250 ps the solver's step history moved the sampling instant by up to 15 ps from one ramp to the next, which put up to 1.6 mV on the residue, and at 50 ps the fall of track still wandered by up to 24 ps at ss_cold on the bottom-plate circuit, which left 0.34 mV of residuals and k1's standard error at 1.24 mV per V/ns (doc/notes/solver_step_jitter.md). python/kavos/aperture.py fits
 
 r = -D1 S + offset + m1 D1' + m2 D1 D1' + (k + k1 D1' + k0 D1) dvd/dt + g vd + e |vd| + (k2 vd^2 + kv vd) dvd/dt + ka |dvd/dt| + (mp + kp dvd/dt) vd'
 

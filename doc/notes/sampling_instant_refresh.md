@@ -39,7 +39,8 @@ Every run is `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 20
 | 10 | as 6 with two buffers | 0.39 +/- 0.22 | 86.3, 73.6, 78.9 | -88.4, -73.6, -90.6 | -86.3, -78.9, -78.9 |
 | 11 | as 10 with 35 um samplers | 0.34 +/- 0.07 | 82.6, 79.3, 79.6 | -90.8, -88.9, -94.7 | -82.6, -84.1, -79.6 |
 | 12, committed | as 11, with R1 and R2 closed again after the sample, the strobe after them and five buffers on the sampler phase | -0.60 +/- 1.24, with 0.34 mV of residuals | 86.6, 78.4, 82.1 | -94.7, -81.1, -92.9 | -86.6, -78.4, -82.1 |
+| 12, with a largest step of 20 ps | the same circuit, with the aperture and sfdr decks at most 20 ps a step | 0.34 +/- 0.05, with 15 uV of residuals | 85.3, 78.4, 85.3 | -90.8, -86.6, -99.1 | -85.3, -78.4, -85.3 |
 
 Attempt 4 took the previous input's settling into period 2. B1 then floated from 5 ns into track on what was left of the input's own settling (its time constant is about 1.3 ns at ss_cold through the 50 ohm source and R1 and R2), which the re-closed R1 could not remove in period 2. With the second half of period 1 alone, B1 settles for about 8 ns before it floats. A third buffer on the sampler phase (attempts 5 to 8) lengthened the time between R1 and S1 opening and cost 2.7 dB of HD3 at ss_cold (attempts 8 and 9). XM3 at 3 um, which relieves its Vgd at ff_hot, cost 13 dB of HD3 at tt (attempts 5 and 6). On the schematic core at ss_cold, XM3 at 3 um had cost nothing (-83.3 against -82.8 dBc), so that corner alone did not show it.
 
-On the committed circuit the aperture fit leaves 0.34 mV of residuals, so k1's standard error (1.24 mV per V/ns) misses the 0.3 target, although k1 itself is within 1 mV per V/ns. The re-close after the sample is the only change from attempt 11, where the residuals were 18 uV; why it adds them was not found. The figures of attempt 12 at ss_cold are those of the CI run (doc/blocks.md). With four strobe buffers in place of eight, the same circuit gave SFDR 79.8 dB at ss_cold (HD2 -82.8, HD3 -79.8 dBc), but the comparator decided +20 mV as negative at tt. The largest spur of attempt 11 at ss_cold (-79.3 dBc) was neither HD2 nor HD3. At tt and ff_hot HD3 sets SFDR, at -82.6 and -79.6 dBc, short of the -85 dBc aim. The sampler's width moves HD3 at the three corners in different directions (attempts 9, 10 and 11), so the committed width is the one with the best worst corner and k1 under 1 mV per V/ns.
+On the committed circuit the aperture fit left 0.34 mV of residuals with the deck's largest step of 50 ps, so k1's standard error (1.24 mV per V/ns) missed the 0.3 target. The residuals were the solver's, not the re-close's: with that step the fall of track wandered by up to 24 ps from one conversion to the next, and with a largest step of 20 ps every sample falls on the same instant and the same circuit gives k1 = 0.34 +/- 0.05 mV per V/ns with 15 uV of residuals (doc/notes/solver_step_jitter.md). The aperture deck now takes at most 20 ps a step. The sfdr deck and the model's stage deck keep 250 ps for their CPU time, so their HD2 and HD3 near -80 dBc carry the solver's error, which the last row shows. The figures of attempt 12 at ss_cold are those of the CI run (doc/blocks.md). With four strobe buffers in place of eight, the same circuit gave SFDR 79.8 dB at ss_cold (HD2 -82.8, HD3 -79.8 dBc), but the comparator decided +20 mV as negative at tt. The largest spur of attempt 11 at ss_cold (-79.3 dBc) was neither HD2 nor HD3. At tt and ff_hot HD3 sets SFDR, at -82.6 and -79.6 dBc, short of the -85 dBc aim. The sampler's width moves HD3 at the three corners in different directions (attempts 9, 10 and 11), so the committed width is the one with the best worst corner and k1 under 1 mV per V/ns.
