@@ -183,7 +183,7 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - the ``overstress`` bench at ff_hot and ss_cold by ``make blocks``, recorded in ``doc/blocks.md``
    * - The sampling instant moves with the previous decision D1' (-2.69, -5.34 and -1.78 mV per V/ns of input slope at tt, ss_cold and ff_hot) and with the signal, so HD2 set SFDR at tt and ss_cold and most of HD3 is dynamic.
      - HD2 and the dynamic HD3 set SFDR at every corner
-     - R1 and R2 open 0.17 to 0.33 ns before S1 and S2, so the instant is set by switches whose input is VCM. Bottom-plate sampling alone left k1 at 7.06 mV per V/ns, because the memory sat in R1's boosted gate, so R1 and R2 also open in the second half of period 1 (the sequencer's new output refresh) and close again on settled plates. k1 is -0.60 mV per V/ns at ss_cold, but with a standard error of 1.24, so ``aperture_memory`` stays on ``signoff/pending``. SFDR is 86.6 and 82.1 dB at tt and ff_hot, with HD2 at -94.7 and -92.9 dBc (doc/notes/sampling_instant_refresh.md, doc/blocks.md).
+     - R1 and R2 open 0.17 to 0.33 ns before S1 and S2, so the instant is set by switches whose input is VCM. Bottom-plate sampling alone left k1 at 7.06 mV per V/ns, because the memory sat in R1's boosted gate, so R1 and R2 also open in the second half of period 1 (the sequencer's new output refresh) and close again on settled plates. k1 is 0.34 +/- 0.05 mV per V/ns at ss_cold on the extracted core, within the 1 mV per V/ns limit. SFDR is 86.6, 78.4 and 82.1 dB at tt, ss_cold and ff_hot, with HD2 at -94.7, -81.1 and -92.9 dBc; with the sfdr deck at 20 ps a step HD2 is -90.8, -86.6 and -99.1 dBc, and HD3 at ss_cold (-78.4 dBc) sets SFDR there (doc/notes/sampling_instant_refresh.md, doc/notes/solver_step_jitter.md, doc/blocks.md).
      - the aperture deck of the ``model`` bench at every corner on the extracted core; ``sfdr`` prints ``hd2_dbc`` and ``hd3_dbc``
    * - The function and transfer benches ran the same sixteen DC conversions at every corner, and a CPU budget in minutes could not be judged on a machine whose speed varies by 1.9 times.
      - the 120 minute CI limit on a 2-core machine
@@ -203,7 +203,7 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - the ``overstress`` bench at ff_hot and ss_cold
    * - The aperture deck's twelve conversions resolve the previous-decision slope term only to about 0.2 to 0.35 mV per V/ns, so a 1 mV per V/ns target would pass or fail by chance.
      - the memory target cannot be judged
-     - The deck converts 24 conversions after its lead-in: ramps of 80 mV/ns that meet every pair of decisions twice, after a level of +/-0.7 V and after vd = 0, with a 50 ps largest timestep. The fit prints each term's standard error and refuses fewer than 8 degrees of freedom. k1's error was 0.07 mV per V/ns at ss_cold without the re-close of R1 and R2 after the sample, and is 1.24 with it, where the fit leaves 0.34 mV of residuals.
+     - The deck converts 24 conversions after its lead-in: ramps of 80 mV/ns that meet every pair of decisions twice, after a level of +/-0.7 V and after vd = 0, with a 20 ps largest timestep. The fit prints each term's standard error and refuses fewer than 8 degrees of freedom. With a 50 ps step the solver moved the fall of track by up to 24 ps between conversions at ss_cold, which left 0.34 mV of residuals and k1's error at 1.24 mV per V/ns; at 20 ps the residuals are 15 uV and k1's error 0.05 (doc/notes/solver_step_jitter.md).
      - the aperture deck at ss_cold
    * - Taking the transfer bench out left the datasheet reading its waves.
      - ``make datasheet`` broken

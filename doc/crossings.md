@@ -30,4 +30,20 @@ No block stopped working or missed a row at a crossing, so no crossing was added
 
 ## Bottom-plate sampling
 
-`make crossings` was run on 2026-12-24 on the circuit with bottom-plate sampling and the refresh of R1 and R2 but before their re-close after the sample. It ended in SIGNOFF FAIL: function converted 14 of 16 at ss_cold_low_rc, fs_cold_low_vdd and sf_cold_low_vdd, because the comparator, whose inputs the samplers' turn-off pulled down by 0.35 V while B1 and B2 floated, decided +0.02 and +0.1 V as negative. The other rows of that run were met. With the re-close and the strobe after it, `signoff sim crossings/crossings.toml function --corner C --samples 0` converted 16 of 16 at all five crossings with four strobe buffers, and at ss_cold_low_rc and fs_cold_low_vdd with the eight that are committed. The whole file was not run again on the committed circuit.
+`make crossings` was run on 2026-12-24 on the circuit with bottom-plate sampling and the refresh of R1 and R2 but before their re-close after the sample. It ended in SIGNOFF FAIL: function converted 14 of 16 at ss_cold_low_rc, fs_cold_low_vdd and sf_cold_low_vdd, because the comparator, whose inputs the samplers' turn-off pulled down by 0.35 V while B1 and B2 floated, decided +0.02 and +0.1 V as negative. The other rows of that run were met. With the re-close and the strobe after it, `signoff sim crossings/crossings.toml function --corner C --samples 0` converted 16 of 16 at all five crossings with four strobe buffers, and at ss_cold_low_rc and fs_cold_low_vdd with the eight that are committed. The whole file was then run again on the committed circuit (below).
+
+## The committed circuit
+
+Run: `make crossings` (`signoff run crossings/crossings.toml`) of 2026-12-24, schematic, on commit 18df94d (bottom-plate sampling, the refresh of R1 and R2, their re-close after the sample and the 35 um samplers), under `taskset -c 2-7` while a whole `.ci/run` ran on two other cores. It ended in SIGNOFF PASS with 6 of 6 rows met, 455 s for the spec check.
+
+| Row | Limit | ss_cold_low_rc | ff_hot_low_vdd_high_rc | sf_cold_low_vdd | fs_cold_low_vdd | ss_hot_high_vdd |
+|---|---|---|---|---|---|---|
+| vcm_switch resistance at 0.9 V (vcm_ron) | at most 1000 ohm | 118.0 | 128.2 | 98.9 | 110.9 | 128.7 |
+| least boosted sampler drive (bootstrap) | at least 1.2 V | 1.484 | 1.505 | 1.495 | 1.498 | 1.834 |
+| least gap at the switch gates (gaps) | at least 150 ps | 327.4 | 218.4 | 249.5 | 256.9 | 201.3 |
+| largest gap at the switch gates (gaps, printed) | plan: at most 500 ps at the slow corner | 1491.5 | 899.9 | 1239.9 | 1107.2 | 947.9 |
+| strongarm resolves 1 mV (offset) | at most 2 ns | 0.958 | 0.462 | 0.921 | 0.775 | 0.471 |
+| core gain, each half (core) | 1.80 to 2.00 V/V | 1.943 | 1.952 | 1.951 | 1.945 | 1.945 |
+| good conversions (function) | at least 16 | 16 | 16 | 16 | 16 | 16 |
+
+At every crossing the largest gap is the strobe's (gap_trk_strobe_ps), which waits for R1's phase and eight buffers after the re-close, and the re-close of R1 and R2 itself (gap_trk_ref_ps) reaches 635 ps at ss_cold_low_rc; both are longer than the plan's 500 ps on purpose (doc/blocks.md, nonoverlap).
