@@ -64,15 +64,18 @@ The stage samples where R1 and R2 open, before S1 and S2 (bottom-plate sampling)
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
-| k1 (mV per V/ns) | 4.39 | not read | 6.06 | -0.60 +/- 1.24 | 2.76 | not read |
-| k0 (mV per V/ns) | 0.17 | not read | -0.09 | 0.73 +/- 1.06 | -0.35 | not read |
+| k1 (mV per V/ns) | 4.39 | -0.02 +/- 0.08 | 6.06 | 0.34 +/- 0.05 | 2.76 | -0.16 +/- 0.12 |
+| k0 (mV per V/ns) | 0.17 | -0.15 +/- 0.07 | -0.09 | -0.12 +/- 0.05 | -0.35 | -0.16 +/- 0.10 |
 | HD2 (dBc) | -76.4 | -94.7 | -72.3 | -81.1 | -80.7 | -92.9 |
 | HD3 (dBc) | -88.1 | -86.6 | -84.7 | -78.4 | -82.6 | -82.1 |
 | SFDR (dB) | 76.4 | 86.6 | 72.3 | 78.4 | 80.7 | 82.1 |
+| HD2, HD3 (dBc) with a largest step of 20 ps | | -90.8, -85.3 | | -86.6, -78.4 | | -99.1, -85.3 |
 
-Before is commit 0d3114c: the spectra recomputed from the sfdr records of its whole CI run on 8 cores, and the aperture terms of the model bench on commit 9547f85 (the same circuit). After is the committed circuit: sfdr at tt and ff_hot and the aperture deck at ss_cold from `signoff sim signoff/kavos.toml BENCH --corner C --samples 0` of 2026-12-24, and sfdr at ss_cold from the whole CI run of commit 10cddd3 on 8 cores (fresh clone, empty HOME), which gave the same figures at tt and ff_hot. All are extracted. The aperture terms at tt and ff_hot come from that run's model bench, which had not finished when this page was written, so they are marked not read. In the same run the mismatch samples at tt gave SFDR 89.8, 85.1 and 90.5 dB for samples 1, 2 and 4 (HD2 -92.2, -87.4 and -90.5 dBc, HD3 -89.8, -85.1 and -91.7 dBc); samples 3 and 5 had not finished.
+Before is commit 0d3114c: the spectra recomputed from the sfdr records of its whole CI run on 8 cores, and the aperture terms of the model bench on commit 9547f85 (the same circuit). After is the committed circuit. Its HD2, HD3 and SFDR are those of the whole CI run of commit 10cddd3 on 8 cores (fresh clone, empty HOME), whose sfdr deck is the committed one but for the digits it prints; the whole CI run of commit 18df94d under two cores (started 2026-12-24, 17:11) gave the same figures at every corner and mismatch sample. The aperture terms after come from the model bench's aperture deck with its largest step of 20 ps: at ss_cold from `signoff sim signoff/kavos.toml model --corner ss_cold --samples 0 -j 1` of 2026-12-24, at tt and ff_hot from the model bench of the whole CI run of commit 3fdb208 on six cores (`taskset -c 2-7`, fresh clone, empty HOME, 2026-12-24). All are extracted. In the CI run of 10cddd3 the mismatch samples at tt gave SFDR 89.8, 85.1, 90.5 and 86.9 dB for samples 1, 2, 4 and 5 (HD2 -92.2, -87.4, -90.5 and -86.9 dBc, HD3 -89.8, -85.1, -91.7 and -88.3 dBc); sample 3, whose post failed there (doc/notes/wave_time_digits.md), gave 90.1 dB (HD2 -91.1, HD3 -94.3 dBc) in `signoff sim signoff/kavos.toml sfdr --corner tt --samples 3 -j 4` of 2026-12-24 and in the run of 18df94d.
 
-HD2 now lies below -85 dBc at tt and ff_hot and misses it at ss_cold (-81.1 dBc). HD3 misses -85 dBc at ss_cold (-78.4 dBc) and ff_hot (-82.1 dBc). With the instant taken from VCM, what is left of HD3 is the share of the sample that the samplers still take when they open (the top plate's load to ground and B1's, about 6 % of C1) together with the samplers' on-resistance, which follows the input through the body effect, and the current that XM3 draws from the input through XM5 at turn-off. A wider sampler lowers HD3 at one corner and raises it at another (attempts 9 to 11), and a wider XM3 raised HD3 by 13 dB at tt.
+The sfdr deck takes steps of up to 250 ps, and at that step the solver moves the sampling instant by up to 16 ps from one conversion to the next (doc/notes/solver_step_jitter.md). The last row is the same deck at 20 ps a step, one `signoff sim ... sfdr --corner C --samples 0 -j 1` run a corner of 2026-12-24 (ss_cold: a copy of the CI run's folder run by hand): HD3 at ss_cold is the circuit's, while HD2 at ss_cold and HD3 at ff_hot were partly the solver's. The rows keep 250 ps, because 20 ps costs 1.6 to 1.9 times the Newton iterations.
+
+With a step of 20 ps, HD2 lies below -85 dBc at every corner (-90.8, -86.6 and -99.1 dBc), and HD3 meets -85 dBc at tt and ff_hot (-85.3 dBc at both) and misses it at ss_cold (-78.4 dBc), where it sets SFDR. With the instant taken from VCM, what is left of HD3 is the share of the sample that the samplers still take when they open (the top plate's load to ground and B1's, about 6 % of C1) together with the samplers' on-resistance, which follows the input through the body effect and is highest at ss_cold, and the current that XM3 draws from the input through XM5 at turn-off. A wider sampler lowers HD3 at one corner and raises it at another (attempts 9 to 11), and a wider XM3 raised HD3 by 13 dB at tt. The aperture deck's ramps do not show this HD3: its slope-squared term k2 (0.89 +/- 0.21 mV per V^2 V/ns at ss_cold) gives about -107 dBc at the sine's amplitude and slope (doc/notes/model_sfdr_attempts.md).
 
 ## Sequencer and phase generator race
 
@@ -81,10 +84,10 @@ The race bench runs the synthesized sequencer and the phase generator with the c
 | Figure | ss_cold | ff_hot |
 |---|---|---|
 | bad conversions | 0 of 41 | 0 of 41 |
-| worst delay from the falling clock edge of shift to dpos or dneg | 1325 ps | 570 ps |
+| worst delay from the falling clock edge of shift to dpos or dneg | 1763 ps | 839 ps |
 | conversions whose register took the new decision | 0 of 41 | 6 of 41 |
 
-The table is from `signoff sim signoff/kavos.toml race --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with the sequencer's refresh output and bottom-plate sampling. On commit 8acb7c9 the same bench gave the same counts and 1747 and 829 ps, after the end-of-hold selector had added 56 to 115 ps (1632 and 773 ps before it). The R2 enable no longer takes idle and a NOR of pos and neg, which lightens the shift path's shared nets; that change was not run apart.
+The table is from `signoff sim signoff/kavos.toml race --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on commit 18df94d, the cells as committed, with the re-close of R1 and R2 after the sample. Before that re-close, with the refresh and bottom-plate sampling, the same bench gave the same counts and 1325 and 570 ps; R2 was then already open at the shift, while now the shift switches wait for R2's gate to fall first, which is probably the added delay (the waveforms were not read for it). On commit 8acb7c9 the same bench gave the same counts and 1747 and 829 ps, after the end-of-hold selector had added 56 to 115 ps (1632 and 773 ps before it). The R2 enable no longer takes idle and a NOR of pos and neg, which lightens the shift path's shared nets; that change was not run apart.
 
 The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).
 

@@ -178,3 +178,9 @@ Against the run of commit 27580b4 the swing bench's iterations rose by a quarter
 ### The patch mend, on 8 cores
 
 Commit 0d3114c (74e2583 with the shift_swapped patch aimed at the end-of-hold selector) was run with `HOME=(an empty folder) CI=true /usr/bin/time -v bash .ci/run` on a fresh clone on 8 cores on 2026-12-24, with nothing else running. It exited 0 after 2543 s of wall time (42 minutes) and 11836 s of user CPU. kavos ended in SIGNOFF OPEN, with the spec at 15 of 16 items (model_sfdr open and on `signoff/pending`, 3.46 dB at ss_cold as in the two-core run) and the faults at 3 of 3. kavos_core ended in SIGNOFF PASS. This commit was not run under two cores.
+
+### Under two cores and on six, with the bottom-plate circuit (2026-12-24)
+
+Commit 18df94d (bottom-plate sampling, the refresh and re-close of R1 and R2, the 35 um samplers and the aperture deck at 20 ps a step) was started at 17:11 with `HOME=(an empty folder) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh clone. At 18:12 a second whole run of commit 3fdb208 (18df94d with docs changed only) was started the same way under `taskset -c 2-7`, so from then on the two-core run shared the machine's memory with six busy cores. The two-core run was still in its model bench at 19:30, 139 minutes in, with the faults and the kavos_core configuration still to run, so a whole run of this circuit takes more than 100 minutes under two cores on this machine today; cpu_budget is back on `signoff/pending`. Its last line was not read before this page was written.
+
+By `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`, the runs that the two-core run had finished took (analysis CPU seconds, Newton iterations): sfdr 7676 s and 1,965,078 over its eight runs (940 to 1080 s a run, against 368 to 526 s in the two-core run of 27580b4 for 1,527,078 iterations), function 1311 s and 307,880, swing 433 s and 111,888, settle 226 s and 60,404. The six-core run's spec check took 3887 s of wall time; its 61 runs took 16,522 s and 11,531,161 iterations, of which sfdr 7581 s (1,965,078) and the model bench 6477 s (2,174,307; 2061 to 2223 s a corner). Against the run of 74e2583, sfdr's iterations rose by 24 % (the refresh and re-close gates in the phase generator and the wider samplers add edges) and the model bench's by 45 % (its aperture deck's 25 conversions and 20 ps step), while each iteration cost about twice the CPU time of that run, which is this machine's speed today.

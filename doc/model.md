@@ -77,6 +77,32 @@ With `KAVOS_MODEL_PART=characterise` in the environment (or `--part characterise
 
 ## Results
 
+From the model bench in the whole CI run of commit 3fdb208 on 2026-12-24 on six cores (`taskset -c 2-7`, fresh clone, empty HOME), on the extracted core with bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample, and the aperture deck at 20 ps a step; every figure but the transistor ones is the model's.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_gain (V/V) | 1.86804 | 1.87845 | 1.85420 |
+| model_shift_v (V) | 0.638240 | 0.653199 | 0.621089 |
+| model_offset_mv | 7.729 | 6.922 | 8.956 |
+| model_a3 (V/V^3) | -0.001060 | -0.000219 | -0.000888 |
+| model_m1_mv | 0.0086 | 0.0017 | 0.0174 |
+| model_m2_mv | 0.0035 | 0.0016 | 0.0023 |
+| model_k1_mv_ns (mV per V/ns) | -0.018 +/- 0.079 | 0.338 +/- 0.055 | -0.164 +/- 0.116 |
+| model_k0_mv_ns (mV per V/ns) | -0.154 +/- 0.068 | -0.116 +/- 0.047 | -0.158 +/- 0.100 |
+| model_k2_mv_ns (mV per V^2 V/ns) | 2.94 | 0.89 | 3.75 |
+| comparator_offset_mv | 0.0366 | 0.0364 | 0.0372 |
+| noise_rms_mv | 0.1722 | 0.1327 | 0.1864 |
+| model_sfdr_db | 80.70 | 94.34 | 81.94 |
+| model HD2, HD3 (dBc) | -108.24, -80.70 | -98.50, -94.34 | -115.62, -81.94 |
+| transistor_sfdr_db | 82.93 | 77.37 | 81.87 |
+| transistor HD2, HD3 (dBc) | -94.81, -82.93 | -87.46, -77.37 | -92.21, -81.87 |
+| sfdr_error_db (row model_sfdr, at most 3) | 2.22 | 16.97 | 0.06 |
+| sndr_db (row model_sndr, stretch, at least 60) | 65.78 | 66.24 | 65.73 |
+
+The slope terms of the sampling instant fell once the memory and the signal left it: k1 from 4.39, 6.06 and 2.76 mV per V/ns at tt, ss_cold and ff_hot (the CI run of 74e2583, below) to -0.02 +/- 0.08, 0.34 +/- 0.05 and -0.16 +/- 0.12, and k2 from 4.58, 3.54 and 14.00 to 2.94, 0.89 and 3.75 mV per V^2 V/ns. The model's HD2 now lies 11 to 23 dB below the transistors'. model_sfdr is met at tt (2.22 dB) and ff_hot (0.06 dB) and missed at ss_cold by 14 dB, where the transistors' HD3 (-77.4 dBc) sets SFDR and the model's cubic and slope terms give only -94.3 dBc; it stays on signoff/pending (doc/notes/model_sfdr_attempts.md). The transistor records are the stage deck's at 250 ps a step, whose HD2 and HD3 near -80 dBc carry the solver's error (doc/notes/solver_step_jitter.md).
+
+### Before bottom-plate sampling
+
 From the model bench in the CI run of commit 74e2583 on 2026-12-24 under two cores (extracted core, with the fingered switches, the booster mend of attempt 29 and the end-of-hold order; every figure but the transistor ones is the model's).
 
 | Figure | tt | ss_cold | ff_hot |
@@ -99,7 +125,7 @@ From the model bench in the CI run of commit 74e2583 on 2026-12-24 under two cor
 | sfdr_error_db (row model_sfdr, at most 3) | 2.50 | 3.46 | 0.65 |
 | sndr_db (row model_sndr, stretch, at least 60) | 65.62 | 65.56 | 65.53 |
 
-model_sfdr is missed at ss_cold by 0.46 dB and is on signoff/pending. HD2 sets both SFDRs at tt and ss_cold, and the model's HD2 lies 2.5 and 3.5 dB below the transistors'. HD2 comes from the previous decision's slope term k1, which changed sign and grew with the fingers and the booster mend (-2.82, -5.45 and -1.62 mV per V/ns before, in the CI run of commit 27580b4) and which the aperture deck resolves only to within about a quarter (doc/notes/model_sfdr_attempts.md). The offset grew from about -1.5 to 12 to 18 mV with the booster mend's larger turn-off step; it is a constant of the transfer, which the fit takes up. The earlier attempts and the choice of terms are in doc/notes/model_sfdr_attempts.md.
+In that run model_sfdr was missed at ss_cold by 0.46 dB. HD2 set both SFDRs at tt and ss_cold, and the model's HD2 lies 2.5 and 3.5 dB below the transistors'. HD2 comes from the previous decision's slope term k1, which changed sign and grew with the fingers and the booster mend (-2.82, -5.45 and -1.62 mV per V/ns before, in the CI run of commit 27580b4) and which the aperture deck resolves only to within about a quarter (doc/notes/model_sfdr_attempts.md). The offset grew from about -1.5 to 12 to 18 mV with the booster mend's larger turn-off step; it is a constant of the transfer, which the fit takes up. The earlier attempts and the choice of terms are in doc/notes/model_sfdr_attempts.md.
 
 ## The model fault
 

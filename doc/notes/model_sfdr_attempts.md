@@ -99,4 +99,4 @@ k1 is resolved to 0.16 mV per V/ns, within the 0.3 that the 1 mV per V/ns target
 
 ## After bottom-plate sampling
 
-Bottom-plate sampling and the refresh of R1 and R2 (doc/notes/sampling_instant_refresh.md) took k1 to within 1 mV per V/ns, and the aperture deck now takes at most 20 ps a step (doc/notes/solver_step_jitter.md). The model bench at ss_cold (`signoff sim signoff/kavos.toml model --corner ss_cold --samples 0 -j 1`, 2026-12-24, extracted core, with its aperture and stage decks at 20 ps a step) gave k1 = 0.34 +/- 0.05 and k2 = 0.89 +/- 0.21 mV per V^2 V/ns, a3 = -0.00028, and SFDR 92.19 dB from the model against 81.46 dB on transistors (HD3 -92.2 against -81.5 dBc): sfdr_error_db = 10.73. The CI run of 10cddd3 (stage deck at 250 ps, aperture deck at 50 ps) gave 11.53 dB there, and 2.05 at tt and 0.03 at ff_hot. What is now missing at ss_cold is HD3. The static cubic gives about -92 dBc and k2 about -107 dBc at the sine's amplitude and slope, so the transistors' HD3 comes from a term that neither the DC conversions nor the aperture deck's ramps show; a term in the input's curvature (d2vd/dt2, zero on a ramp), through the input-dependent on-resistance of S1 and S2, is one that the decks cannot see. This was not pursued further here, so model_sfdr stays on signoff/pending.
+Bottom-plate sampling and the refresh of R1 and R2 (doc/notes/sampling_instant_refresh.md) took k1 to within 1 mV per V/ns, and the aperture deck now takes at most 20 ps a step (doc/notes/solver_step_jitter.md). The model bench at ss_cold (`signoff sim signoff/kavos.toml model --corner ss_cold --samples 0 -j 1`, 2026-12-24, extracted core, with its aperture and stage decks at 20 ps a step) gave k1 = 0.34 +/- 0.05 and k2 = 0.89 +/- 0.21 mV per V^2 V/ns, a3 = -0.00028, and SFDR 92.19 dB from the model against 81.46 dB on transistors (HD3 -92.2 against -81.5 dBc): sfdr_error_db = 10.73. The CI run of 10cddd3 (stage deck at 250 ps, aperture deck at 50 ps) gave 11.53 dB there, and 2.05 at tt and 0.03 at ff_hot. The CI run of 3fdb208 on six cores (stage deck at 250 ps, aperture deck at 20 ps) gave 16.97 dB at ss_cold (model 94.34 against transistors 77.37 dB, model a3 -0.00022), 2.22 at tt and 0.06 at ff_hot. What is now missing at ss_cold is HD3. The static cubic gives about -92 dBc and k2 about -107 dBc at the sine's amplitude and slope, so the transistors' HD3 comes from a term that neither the DC conversions nor the aperture deck's ramps show; a term in the input's curvature (d2vd/dt2, zero on a ramp), through the input-dependent on-resistance of S1 and S2, is one that the decks cannot see. This was not pursued further here, so model_sfdr stays on signoff/pending.
