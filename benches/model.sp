@@ -3,6 +3,8 @@ kavos model: DC conversions in both halves, the fold both ways, a lead-in and 32
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/kavos.spice"
+.include "@ROOT@/spice/strongarm.spice"
+.include "@ROOT@/spice/nonoverlap.spice"
 .include "@ROOT@/build/sequencer.spice"
 .include "@ROOT@/benches/stage.inc"
 

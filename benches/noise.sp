@@ -2,6 +2,7 @@ kavos noise: held output noise in both shift directions, and the sampling capaci
 * python/noise_bench.py fills in the capitalised fields between @ signs from the netlist that the run simulates.
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@ROOT@/spice/strongarm.spice"
 
 * run .noise on the sparse solver, since ngspice has no .noise with KLU
 .option sparse

@@ -24,7 +24,9 @@ NOISE_TEMPLATE = ROOT / "benches" / "noise.sp"
 APERTURE_DECK = ROOT / "benches" / "aperture.sp"
 APERTURE_CONVERSIONS = 25
 OFFSET_INCLUDE = ".include spice/strongarm.spice"
-STAGE_FILES = ("spice/kavos.spice", "build/sequencer.spice", "benches/stage.inc")
+# schematics that the decks include themselves; the standard cells inside them come from the netlist
+STAGE_FILES = ("spice/kavos.spice", "spice/strongarm.spice", "spice/nonoverlap.spice", "build/sequencer.spice",
+               "benches/stage.inc")
 SEED = 1
 
 
@@ -58,8 +60,8 @@ def comparator_offset(folder, header, netlist, netlist_text, temperature):
     deck = OFFSET_DECK.read_text()
     if deck.count(OFFSET_INCLUDE) != 1:
         raise BenchError(f"{OFFSET_DECK} no longer holds the line {OFFSET_INCLUDE!r}")
-    deck = deck.replace(OFFSET_INCLUDE, f'.include "{header}"\n.include "{netlist}"')
-    check_cells("offset", deck, netlist_text)
+    deck = deck.replace(OFFSET_INCLUDE, f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "spice/strongarm.spice"}"')
+    check_cells("offset", deck, netlist_text, ("spice/strongarm.spice",))
     return model.read_offset(run_deck(folder, deck, temperature)) * 1e-3
 
 

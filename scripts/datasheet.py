@@ -42,7 +42,8 @@ AGREEMENT = 1e-5
 # real-number model, and the area row is read from the drawn core itself.
 # the logic bench runs the RTL around the model; the flow times the routed sequencer with its extracted parasitics
 FIXED_VIEWS = {"model": "model", "logic": "model", "flow": "extracted", "kavos_core": "extracted"}
-EXTRACTED_MARK = "extracted by Magic"
+# The standard cells are extracted in every bench, so a bench reads as extracted only where the drawn core is.
+EXTRACTED_MARK = "* kavos_core, extracted by Magic"
 
 DESCRIPTIONS = {
     "function_tt": "good conversions of 16, tt alone",

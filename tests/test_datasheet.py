@@ -14,7 +14,8 @@ from synthetic import stage_record, write_table  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = "* The cells of bench {bench}\n* kavos_core, extracted by Magic\n.subckt kavos_core inp inn\n.ends\n"
-SCHEMATIC = "* The cells of bench {bench}\n* strongarm\n.subckt strongarm inp inn\n.ends\n"
+# the offset bench: the comparator's schematic, with the standard cells inside it extracted from the kit's layouts
+SCHEMATIC = "* The cells of bench {bench}\n* sky130_fd_sc_hd__nand2_1, extracted by Magic\n.subckt sky130_fd_sc_hd__nand2_1 A B\n.ends\n"
 
 
 def make_run(folder, values="datasheet_values.csv"):

@@ -324,9 +324,10 @@ def test_aperture_deck_moves_onto_the_run_netlist():
     assert includes[:3] == [f'.include "{ROOT / "spice/kavos.spice"}"', '.include "/run/header.spice"',
                             '.include "/run/cells.spice"']
     assert f'.include "{ROOT / "build/sequencer.spice"}"' in includes
-    assert not any("kavos_core.spice" in line or "strongarm.spice" in line for line in includes)
+    assert f'.include "{ROOT / "spice/strongarm.spice"}"' in includes
+    assert not any("kavos_core.spice" in line or "bootstrap_switch.spice" in line for line in includes)
     assert len(includes) == 2 + len(model_bench.STAGE_FILES)
     with pytest.raises(model_bench.BenchError, match="neither a cell"):
-        model_bench.on_netlist(".include other/deck.inc\n.include spice/strongarm.spice\n", Path("h"), Path("n"))
+        model_bench.on_netlist(".include other/deck.inc\n.include spice/kavos_core.spice\n", Path("h"), Path("n"))
     with pytest.raises(model_bench.BenchError, match="no cell"):
         model_bench.on_netlist(".include benches/stage.inc\n", Path("h"), Path("n"))

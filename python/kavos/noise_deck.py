@@ -1,10 +1,12 @@
 """The noise deck, written from the netlist that is simulated."""
 
 import re
+from pathlib import Path
 
 from .netlist import NetlistError, find_capacitors, node_path, read_netlist
 
 CORE = "kavos_core"
+ROOT = Path(__file__).resolve().parents[2]
 PLATES = {
     ("c1", "p"): ("outp", "b1p"), ("c2", "p"): ("t2p", "b2p"), ("cx", "p"): ("xpp", "xnp"),
     ("c1", "n"): ("outn", "b1n"), ("c2", "n"): ("t2n", "b2n"), ("cx", "n"): ("xpn", "xnn"),
@@ -72,7 +74,7 @@ def write_deck(template, netlist_path, header_path):
     pinned = pinned_nodes(netlist)
     saved = " ".join(f"v({node})" for nodes in pinned.values() for node in nodes)
     deck = fill(template, {
-        "HEADER": str(header_path), "NETLIST": str(netlist_path),
+        "HEADER": str(header_path), "NETLIST": str(netlist_path), "ROOT": str(ROOT),
         "PINS": "\n".join(pin_lines(pinned)), "SAVE": f"save {saved}",
         "HOLD": "\n".join(hold_lines(pinned)), "CAPACITORS": "\n".join(capacitor_lines(units, f"x{CAPACITOR_CORE}")),
     })

@@ -1,0 +1,42 @@
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = re.compile(r"^X\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*(?:\$.*)?$", re.M)
+
+
+def instantiated(paths):
+    # standard cells that the circuits and benches place
+    cells = set()
+    for path in paths:
+        cells |= set(CELL.findall(path.read_text()))
+    return cells
+
+
+def extracted_cells():
+    config = tomllib.loads((ROOT / "signoff" / "kavos.toml").read_text())
+    assert config["library"]["parasitics"] == "c"
+    return set(config["library"]["cells"])
+
+
+def test_every_placed_standard_cell_is_simulated_extracted():
+    print("standard cells of spice/, benches/ and the synthesized sequencer against the extracted list")
+    sequencer = ROOT / "build" / "sequencer.spice"
+    assert sequencer.exists(), "build/sequencer.spice is missing: run make all first"
+    paths = [*sorted((ROOT / "spice").glob("*.spice")), *sorted((ROOT / "benches").glob("*.sp")),
+             *sorted((ROOT / "benches").glob("*.inc")), sequencer]
+    placed = instantiated(paths)
+    assert "sky130_fd_sc_hd__dfrtp_1" in placed and "sky130_fd_sc_hd__buf_1" in placed
+    missing = sorted(placed - extracted_cells())
+    assert not missing, f"not simulated from the kit's layout: {', '.join(missing)}"
+
+
+def test_cell_pattern_reads_instances_only(tmp_path):
+    print("instances with and without a trailing comment; a subcircuit line is no instance")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* uses sky130_fd_sc_hd__inv_8 in a comment\n"
+                    ".subckt sky130_fd_sc_hd__buf_16 A X\n"
+                    "Xa a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n"
+                    "Xb a 0 0 vdd vdd y sky130_fd_sc_hd__buf_1 $ drives the strobe\n")
+    assert instantiated([deck]) == {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"}

@@ -15,7 +15,7 @@ kavos is the differential sample-and-hold and sign stage in front of a 10-bit SA
               +-----------------------------------------------------------------+
 ```
 
-The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core (kavos_core, with its samplers, series and shunt switches, boosters and capacitor array) is drawn by `layout/kavos_core.py` and signed off alone with zero DRC errors and an LVS match. No MOSFET of the core has a finger wider than 5 um, every fingered gate bar is strapped in met1, and `doc/blocks.md` gives each switch's gate resistance, which capacitance-only extraction leaves out. Every stage bench simulates the core's extracted netlist (capacitance only), with the sequencer, phase generator and comparator as schematics with junction areas on every MOSFET. A real-number model of the stage (`model/kavos.sv`) is fitted to the transistors at each corner by the model bench, described in `doc/model.md`.
+The whole stage is transistors from the SKY130 kit (nfet_01v8, pfet_01v8, nfet_01v8_lvt, cap_mim_m3_1 and sky130_fd_sc_hd cells). The core (kavos_core, with its samplers, series and shunt switches, boosters and capacitor array) is drawn by `layout/kavos_core.py` and signed off alone with zero DRC errors and an LVS match. No MOSFET of the core has a finger wider than 5 um, every fingered gate bar is strapped in met1, and `doc/blocks.md` gives each switch's gate resistance, which capacitance-only extraction leaves out. Every stage bench simulates the core's extracted netlist (capacitance only). Every sky130_fd_sc_hd cell of the stage (the synthesized sequencer, the gates and delay buffers of the phase generator, the comparator's output latch and the bench's own drivers) is simulated from the kit's own cell layout, extracted by Magic with its junctions and the wiring inside the cell. The phase drivers and the StrongARM are schematics with junction areas on every MOSFET. The wiring between the sequencer's cells, which only the place-and-route flow draws, is not simulated. A real-number model of the stage (`model/kavos.sv`) is fitted to the transistors at each corner by the model bench, described in `doc/model.md`.
 
 ![kavos_core layout](doc/kavos_core.png)
 
