@@ -52,15 +52,19 @@ test: deps all
 signoff: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
-# block benches at their corners on the schematic, results under build/blocks; the overstress
-# bench runs at ff_hot and ss_cold only, and its table of devices goes to overstress.CORNER.log.
+# block benches at their corners, results under build/blocks. The first four run on the core's schematic,
+# whose inner nodes they probe, with the standard cells extracted as in the stage benches. The overstress
+# bench runs on the schematic at ff_hot and ss_cold only, and its table of devices goes to overstress.CORNER.log.
 # The power split is judged on the extracted core, so it runs without --schematic, at tt alone.
+BLOCK_CONFIG := build/blocks/kavos_blocks.toml
+
 blocks: all
 	mkdir -p build/blocks
+	$(PYTHON) scripts/block_config.py $(BLOCK_CONFIG)
 	$(PYTHON) python/overstress_nodes.py
 	for corner in tt ss_cold ff_hot; do \
 	  for bench in vcm_ron bootstrap gaps race; do \
-	    $(SIM) $$bench --corner $$corner --schematic > build/blocks/$$bench.$$corner.txt; status=$$?; \
+	    signoff sim $(BLOCK_CONFIG) $$bench --corner $$corner > build/blocks/$$bench.$$corner.txt; status=$$?; \
 	    cat build/blocks/$$bench.$$corner.txt; test $$status -eq 0 || exit 1; \
 	  done; \
 	done

@@ -64,7 +64,7 @@
 + v(xdut.xphase.xen_serb.a_27_93#) v(xdut.xphase.xen_shifting.a_113_47#)
 + v(xdut.xphase.xen_strobe.a_109_93#) v(xdut.xphase.xen_strobe.a_209_311#)
 + v(xdut.xphase.xen_strobe.a_296_53#) v(xdut.xphase.xen_strobe.a_368_53#)
-+ v(xdut.xphase.xen_trk.a_174_21#) v(xdut.xphase.xen_trk.a_27_47#) v(xdut.xphase.xen_trk.a_617_47#)
-+ v(xdut.xphase.xen_trk.a_701_47#) v(xdut.xphase.xen_trk.a_815_47#)
++ v(xdut.xphase.xen_trk.a_193_413#) v(xdut.xphase.xen_trk.a_27_413#)
++ v(xdut.xphase.xen_trk.a_297_47#) v(xdut.xphase.xen_trk.a_369_47#) v(xdut.xphase.xen_trk.a_469_47#)
 + v(xdut.xphase.xen_trkb.a_109_93#) v(xdut.xphase.xen_trkb.a_215_53#)
 + v(xdut.xphase.xen_trkb.a_297_297#) v(xdut.xphase.xen_trkb.a_369_297#)

@@ -21,17 +21,15 @@ module sequencer (
     //   period  0    1    2    3    4    5    6    7
     //   step    0000 0001 0011 0111 1111 1110 1100 1000
     logic [3:0] step;
-    logic       pos_armed;
-    logic       neg_armed;
     logic       decision;
-    logic       period_one_seen;
+    logic       lag_in;
+    logic       lag;
 
     assign decision = cal_en ? cal_sign : sign_in;
 
     // Leave reset on the first clock edge after rst_n rises
-    // Every register below is also cleared without a clock, and held through that edge
-    // (step and sign by idle, the armed flags by step[3]), so only this flop sees rst_n
-    // released near an edge.
+    // Every flop below is also cleared without a clock, and step and sign are held through
+    // that edge by idle, so only this flop sees rst_n released near an edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             idle <= 1'b1;
@@ -68,36 +66,27 @@ module sequencer (
             sign <= decision;
     end
 
-    // Arm the shift direction half a period later
-    // Cleared in periods 0 to 3 and held after period 4, so pos and neg fall only with step[3].
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            pos_armed <= 1'b0;
-            neg_armed <= 1'b0;
-        end else if (!step[3]) begin
-            pos_armed <= 1'b0;
-            neg_armed <= 1'b0;
-        end else if (!stack) begin
-            pos_armed <= sign;
-            neg_armed <= !sign;
-        end
-    end
+    // Delay the decode of period 1 and periods 4 to 7 by half a period
+    // A latch open while clk is low does the work of a falling-edge flop at about half the clock
+    // power, because lag_in moves only just after rising edges. lag needs no reset: every output
+    // it reaches is also gated by step, which the reset clears, and the latch opens before step leaves 0.
+    assign lag_in = step[3] | (step[0] & ~step[1]);
 
-    // Gate with step[3] so only one AND input moves at each edge
-    assign pos = step[3] & pos_armed;
-    assign neg = step[3] & neg_armed;
+    always_latch begin
+        if (!clk)
+            lag = lag_in;
+    end
 
     // Mark the second half of period 1
     // R1 and R2 open in it so that their boosters recharge, and close again in period 2 on nodes that have
-    // settled, so that no voltage left by the last conversion sets their boosted gates. A falling-edge flop
-    // gives the half period; one input of the AND moves at each edge, so refresh does not glitch.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            period_one_seen <= 1'b0;
-        else
-            period_one_seen <= step[0] & ~step[1];
-    end
+    // settled, so that no voltage left by the last conversion sets their boosted gates. One input of the AND
+    // moves at each edge, so refresh does not glitch.
+    assign refresh = lag & step[0] & ~step[1];
 
-    assign refresh = period_one_seen & step[0] & ~step[1];
+    // Shift from the middle of period 4
+    // sign moves only at the edge that starts period 4, while lag is low, and step[3] falls at the
+    // end of period 7 while lag is still high, so pos and neg move once each and fall with step[3].
+    assign pos = step[3] & lag & sign;
+    assign neg = step[3] & lag & ~sign;
 
 endmodule

@@ -11,7 +11,7 @@ Xdly_track2 track_mid vss vss vdd vdd track_mid2 sky130_fd_sc_hd__buf_1
 Xdly_track3 track_mid2 vss vss vdd vdd track_mid3 sky130_fd_sc_hd__buf_1
 Xdly_track4 track_mid3 vss vss vdd vdd track_mid4 sky130_fd_sc_hd__buf_1
 Xdly_track5 track_mid4 vss vss vdd vdd track_late sky130_fd_sc_hd__buf_1
-Xen_trk strobe track_late dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_4
+Xen_trk strobe track_late dposb dnegb vss vss vdd vdd trk_en sky130_fd_sc_hd__and4b_2
 Xen_trkb strobe shifting track_late vss vss vdd vdd trkb_en sky130_fd_sc_hd__or3b_1
 Xen_shifting dposb dnegb vss vss vdd vdd shifting sky130_fd_sc_hd__nand2_1
 * The strobe waits for R1's phase to close again after the sample, and then eight buffers, so that B1 has brought
@@ -63,15 +63,15 @@ XMpass_neg_p neg_held ser_late neg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 XMhold_neg_n neg_held ser_late dneg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhold_neg_p neg_held serb_late dneg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trk driver
-XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-XMout_trk_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32  $ 350 fF, 130 ps edges at ss_cold
-XMout_trk_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=12 ad=7.83 as=9.135 pd=57.48 ps=67.06
+XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMout_trk_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 190 fF: four sampler inputs, P1 and P0 and the wiring
+XMout_trk_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-XMpre_trkb_n trkb_n trkb_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMpre_trkb_p trkb_n trkb_en vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMout_trkb_n trkb trkb_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 120 fF
-XMout_trkb_p trkb trkb_n vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XMpre_trkb_n trkb_n trkb_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpre_trkb_p trkb_n trkb_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMout_trkb_n trkb trkb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 90 fF
+XMout_trkb_p trkb trkb_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 * strobe driver
 XMpre_strobe_n strobe_n strobe_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMpre_strobe_p strobe_n strobe_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -88,15 +88,15 @@ XMpre_serb_p serb_n serb_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 a
 XMout_serb_n serb serb_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
 XMout_serb_p serb serb_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ref1 driver
-XMpre_ref1_n ref1_n ref1_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpre_ref1_p ref1_n ref1_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMout_ref1_n ref1 ref1_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
-XMout_ref1_p ref1 ref1_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMpre_ref1_n ref1_n ref1_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMpre_ref1_p ref1_n ref1_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMout_ref1_n ref1 ref1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 50 fF, mostly wiring across the core
+XMout_ref1_p ref1 ref1_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-XMpre_ref1b_n ref1b_n ref1b_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpre_ref1b_p ref1b_n ref1b_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMout_ref1b_n ref1b ref1b_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
-XMout_ref1b_p ref1b ref1b_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMpre_ref1b_n ref1b_n ref1b_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMpre_ref1b_p ref1b_n ref1b_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMout_ref1b_n ref1b ref1b_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 55 fF
+XMout_ref1b_p ref1b ref1b_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * dpos driver
 XMpre_dpos_n dpos_n dpos_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMpre_dpos_p dpos_n dpos_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
@@ -118,13 +118,13 @@ XMpre_dnegb_p dnegb_n dnegb_en vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2
 XMout_dnegb_n dnegb dnegb_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 100 fF
 XMout_dnegb_p dnegb dnegb_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * ref2 driver
-XMpre_ref2_n ref2_n ref2_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpre_ref2_p ref2_n ref2_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMout_ref2_n ref2 ref2_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
-XMout_ref2_p ref2 ref2_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMpre_ref2_n ref2_n ref2_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMpre_ref2_p ref2_n ref2_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMout_ref2_n ref2 ref2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 60 fF, mostly wiring across the core
+XMout_ref2_p ref2 ref2_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-XMpre_ref2b_n ref2b_n ref2b_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpre_ref2b_p ref2b_n ref2b_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMout_ref2b_n ref2b ref2b_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 60 fF
-XMout_ref2b_p ref2b ref2b_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMpre_ref2b_n ref2b_n ref2b_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMpre_ref2b_p ref2b_n ref2b_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMout_ref2b_n ref2b ref2b_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 60 fF
+XMout_ref2b_p ref2b ref2b_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends nonoverlap

@@ -94,7 +94,7 @@ make test
 | 5 | stack | pos or neg, stack |
 | 6 to 7 | hold | pos or neg, stack, ready |
 
-The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.17 to 0.33 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos and neg are loaded from its two outputs on the falling edge half a period later.
+The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.17 to 0.33 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
 
 The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.1 mV over ready at tt (2.8 to 3.5 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the CI run of commit 74e2583 on 2026-12-24 (extracted core), and `doc/datasheet.md` describes how it is measured.
 
