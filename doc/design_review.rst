@@ -221,3 +221,7 @@ A review of the drawn stage read its netlists, benches, layout script and the re
      - breaks function at three crossings of the ranges; node_range margin falls from 0.110 to 0.053 V at ff_hot; P0 at 2.03 V of Vgs for 1.06 ns
      - R1 and R2 close again once the samplers are off and hold the bottom plates at VCM until the stack and the shift, and the strobe waits for R1's phase and eight buffers (1.48 ns after the samplers at ss_cold, past the plan's 500 ps, with 4.8 ns left to decide). Every crossing converts 16 of 16. The XN dip at the sample remains (node_range is met at every corner), and P0 stays on ``device_voltage``.
      - ``function`` in ``make crossings``; ``swing`` at every corner; ``overstress`` at ff_hot; ``gaps`` prints gap_trk_ref_ps
+   * - Extracted from the kit's layouts, the standard cells raise the stage to 0.532 mW at tt.
+     - breaks power
+     - A sequencer latch replaces three flip-flops, and P1 and the phase drivers are sized for their loads.
+     - ``sfdr`` power_mw at tt; ``power`` bench

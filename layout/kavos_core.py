@@ -425,11 +425,11 @@ def draw_core():
 
 
 def big(row, s, xp, xn, b2, dn, upb):
-    row.nfet(12, 4, xp, "trk", "vhalf")  # XP1
-    row.nfet(10, 4, xn, "trk", "vss")  # XP0
-    # Leave the six fingers that P1 and P0 gave up as space, so that the switches beyond keep their
-    # places: moved 2.6 um toward the middle, the samplers' boosted gates took 20 fF more wiring each.
-    row.x += 6 * (L + SD)
+    row.nfet(24, 6, xp, "trk", "vhalf")  # XP1
+    row.nfet(30, 6, xn, "trk", "vss")  # XP0
+    # Leave the two fingers that P1 gave up as space, so that the switches beyond keep their places:
+    # moved toward the middle, the samplers' boosted gates took about 20 fF more wiring each.
+    row.x += 2 * (L + SD)
     row.nfet(20, 4, xn, dn, b2)  # XDN
     row.pwell_group("vdd", [(40, 8, xp, upb, b2)])  # XUP
 

@@ -6,10 +6,11 @@ XS1P inp outp trk trkb vdd vss bootstrap_switch
 XS2P inp t2p trk trkb vdd vss bootstrap_switch
 XR1P vcm b1p ref1 ref1b vdd vss vcm_switch
 XR2P vcm b2p ref2 ref2b vdd vss vcm_switch
-* P1 and P0 sit on the sampler phase, so they are sized for CX alone: 87 and 66 ohm at ss_cold give
-* a time constant of about 1.2 ns with CX, about 15 of them within track
-XP1P xpp trk vhalf vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XP0P xnp trk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* P1 43 ohm at ss_cold, recharges CX within track. With P0 it holds XN near VSS at the sample, where
+* P0 spent 1.28 ns above 1.98 V of Vgs at ff_hot with P1 at 12 um.
+XP1P xpp trk vhalf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* P0 22 ohm at ss_cold
+XP0P xnp trk vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XDNVP vcm xpp dpos dposb vdd vss vcm_switch
 * passes VCM - VFS/2, 0.5 V, from a rail-driven gate
 XDNP xnp dpos b2p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -23,8 +24,8 @@ XS1N inn outn trk trkb vdd vss bootstrap_switch
 XS2N inn t2n trk trkb vdd vss bootstrap_switch
 XR1N vcm b1n ref1 ref1b vdd vss vcm_switch
 XR2N vcm b2n ref2 ref2b vdd vss vcm_switch
-XP1N xpn trk vhalf vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XP0N xnn trk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XP1N xpn trk vhalf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XP0N xnn trk vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XDNVN vcm xpn dneg dnegb vdd vss vcm_switch
 XDNN xnn dneg b2n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XUPVN vcm xnn dpos dposb vdd vss vcm_switch

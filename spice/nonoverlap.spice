@@ -65,7 +65,7 @@ XMhold_neg_p neg_held serb_late dneg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 * trk driver
 XMpre_trk_n trk_n trk_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMpre_trk_p trk_n trk_en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMout_trk_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 190 fF: four sampler inputs, P1 and P0 and the wiring
+XMout_trk_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 320 fF of sampler inputs, P1, P0 and wiring, 95 ps fall at tt
 XMout_trk_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 XMpre_trkb_n trkb_n trkb_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -40,3 +40,12 @@ def test_cell_pattern_reads_instances_only(tmp_path):
                     "Xa a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n"
                     "Xb a 0 0 vdd vdd y sky130_fd_sc_hd__buf_1 $ drives the strobe\n")
     assert instantiated([deck]) == {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"}
+
+
+def test_crossings_extract_the_same_cells():
+    print("crossings/crossings.toml against the sign-off's extracted list")
+    crossings = tomllib.loads((ROOT / "crossings" / "crossings.toml").read_text())
+    assert crossings["library"]["parasitics"] == "c"
+    assert set(crossings["library"]["cells"]) == extracted_cells()
+    schematics = {cell["name"]: cell["parasitics"] for cell in crossings["cell"]}
+    assert schematics == {"bootstrap_switch": "", "vcm_switch": "", "kavos_core": ""}

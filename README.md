@@ -94,7 +94,7 @@ make test
 | 5 | stack | pos or neg, stack |
 | 6 to 7 | hold | pos or neg, stack, ready |
 
-The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.17 to 0.33 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
+The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.25 to 0.53 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
 
 The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.1 mV over ready at tt (2.8 to 3.5 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the CI run of commit 74e2583 on 2026-12-24 (extracted core), and `doc/datasheet.md` describes how it is measured.
 
@@ -104,7 +104,7 @@ The held residue follows the input a little while ready is high. The open sample
 
 `benches/logic_tb.sv` places the RTL sequencer inside the real-number model `kavos_model` and drives the clock itself. It resets the stage, converts 72 inputs of both signs (every third under cal_en, with cal_sign both against and with the input's sign), and then asserts reset in each half of each period, 16 times with the clock running and 16 times with it stopped, each followed by one conversion. In the middle of each half period it checks every output against the conversion table above and the residue against G vd - D1 S (within 1 nV), and it prints each mismatch and then `failures = N`. The expected sign is the conversion's own D1 from period 4 to period 7, the previous conversion's D1 in periods 0 to 3, and 0 after a reset.
 
-`benches/reset_tb.sv` runs 34 reset cases side by side, each on a sequencer of its own whose flip-flops start unknown: power-up with the clock running and with it stopped until after release, and a second reset in each half of each period with the clock running and stopped. From the first fall of rst_n on, every output is sampled each 0.25 ns, and each sample that is X or Z counts in `unknown_outputs = N`.
+`benches/reset_tb.sv` runs 34 reset cases side by side, each on a sequencer of its own whose flip-flops and latch start unknown: power-up with the clock running and with it stopped until after release, and a second reset in each half of each period with the clock running and stopped. From the first fall of rst_n on, every output is sampled each 0.25 ns, and each sample that is X or Z counts in `unknown_outputs = N`.
 
 `make flow` runs the command bench `flow` (`flow/flow.py`), which places and routes rtl/sequencer.sv with the stock OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/sequencer.sdc`). The flow synthesizes the RTL itself, so its netlist is not the single-drive one in build/sequencer.spice. It works in build/flow (under the run folder when signoff runs it) and takes about 75 s of CPU on one thread. The flow repairs at two corners, ss_n40C_1v60 (slow) and ff_100C_1v95 (fast), with a hold margin of 0.1 ns, and repairs timing only after the clock tree is built and the port budgets have been read again against it. The SDC gives a 160 MHz clock, a 5% early and late derate, and port budgets from the registers' mean clock arrival (half the period for sign_in, a fifth for every other input and output).
 
@@ -122,7 +122,7 @@ The planted fault `sign_out_of_reset` (tests/faults/sign_out_of_reset.patch) tak
 
 ## Layout of the core
 
-`make layout` draws build/kavos_core.gds. One row of transistors sits over a p-tap strip, the p side's switches on the left and the n side's on the right, and each bootstrap_switch and vcm_switch keeps its pfets in an n-well of its own, tied to its boost node. Above the row a channel holds one met3 track a net. Above the channel lie the p side's boost capacitors, the main array and the n side's boost capacitors. The main array holds C1, C2 and CX of both sides (64 units of 0.5 pF) in common centroid inside a ring of 36 dummy units tied to vss. Each half column is one capacitor's units on one met3 bottom plate, a half column and its point mirror belong to the same capacitor, and the left and right halves mirror p into n. The core measures 325 um by 247 um.
+`make layout` draws build/kavos_core.gds. One row of transistors sits over a p-tap strip, the p side's switches on the left and the n side's on the right, and each bootstrap_switch and vcm_switch keeps its pfets in an n-well of its own, tied to its boost node. Above the row a channel holds one met3 track a net. Above the channel lie the p side's boost capacitors, the main array and the n side's boost capacitors. The main array holds C1, C2 and CX of both sides (64 units of 0.5 pF) in common centroid inside a ring of 36 dummy units tied to vss. Each half column is one capacitor's units on one met3 bottom plate, a half column and its point mirror belong to the same capacitor, and the left and right halves mirror p into n. The core measures 371.6 um by 226.4 um.
 
 ## Layout of the project
 
@@ -141,6 +141,6 @@ The planted fault `sign_out_of_reset` (tests/faults/sign_out_of_reset.patch) tak
 | scripts/ | the sequencer's synthesis script and netlister, `make cpu` and `make datasheet` |
 | doc/ | the datasheet and its plots, the design review, the block bench results and the notes on design failures |
 
-The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`, `overstress`, `power`) are not rows of the specification and run with `make blocks`: the first four on the schematic at every corner, `overstress` (the largest Vgs, Vgd and Vds of every MOSFET of the core and the phase drivers) on the schematic at ff_hot and ss_cold, and `power` (the supply power of each block) on the extracted core at tt. Their results are in `doc/blocks.md`. Twenty core devices at ff_hot and four at ss_cold stay past the overstress rule by at most 0.31 V, which `signoff/pending` lists as `device_voltage`.
+The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`, `overstress`, `power`) are not rows of the specification and run with `make blocks`: the first four at every corner on the core's schematic, whose inner nodes they probe, with the standard cells extracted as in the stage benches (`scripts/block_config.py` writes that configuration into build/blocks), `overstress` (the largest Vgs, Vgd and Vds of every MOSFET of the core and the phase drivers) on the schematic with the kit's plain cell netlists at ff_hot and ss_cold, and `power` (the supply power of each block) on the extracted core and cells at tt. Their results are in `doc/blocks.md`. Twenty core devices at ff_hot and four at ss_cold stay past the overstress rule by at most 0.31 V, which `signoff/pending` lists as `device_voltage`.
 
 The noise bench is a command bench, so that it runs unchanged on the schematic and on the extracted core. `python/noise_bench.py` reads the netlist that signoff simulates, finds the MIM units of C1, C2 and CX by the nets they join, names each floating node as that netlist does (`xssp.bt` in the schematic, `xssp_bt` once flat), and fills in `benches/noise.sp`. It stops before simulating if a unit on a plate net joins a pair that belongs to no capacitor, or if a capacitor or net is missing. `doc/notes/noise_bench_extracted.md` shows how to try it on a flat netlist.

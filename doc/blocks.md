@@ -21,7 +21,7 @@ No MOSFET of the core is wider than 5 um a finger. A fingered device has its gat
 | S1, S2, SS (bootstrap_switch) | XM1 | 7 of 5 um | 33.3 | 1.61 kOhm | 77 ohm | 21 ohm |
 | S1, S2, SS (bootstrap_switch) | XM4, the booster's p-channel pass device | 2 of 3 um | 20.0 | 0.96 kOhm | 161 ohm | 73 ohm |
 | R1, R2, DNV, UPV (vcm_switch) | XM1 | 2 of 4 um | 26.7 | 1.29 kOhm | 214 ohm | 73 ohm |
-| P1 | nfet | 8 of 5 um | 33.3 | 1.61 kOhm | 67 ohm | 18 ohm |
+| P1 | nfet | 6 of 4 um | 26.7 | 1.29 kOhm | 72 ohm | 24 ohm |
 | P0 | nfet | 6 of 5 um | 33.3 | 1.61 kOhm | 89 ohm | 24 ohm |
 | DN | nfet | 4 of 5 um | 33.3 | 1.61 kOhm | 134 ohm | 36 ohm |
 | UP | pfet | 8 of 5 um | 33.3 | 1.61 kOhm | 67 ohm | 18 ohm |
@@ -38,23 +38,21 @@ The gaps bench drives the phase generator from PWL sequencer outputs through buf
 
 | Gap (ps) | tt | ss_cold | ff_hot | Plan |
 |---|---|---|---|---|
-| R1 and R2 off to S1 and S2 off, at the sample (gap_ref_trk_ps) | 216 | 330 | 174 | 150 to 500 |
-| S1 and S2 off to R1 and R2 on again after the sample (gap_trk_ref_ps) | 361 | 627 | 253 | 150 to 500 |
-| S1 off to strobe on | 889 | 1482 | 674 | 150 to 500 |
-| R2 off to the down shift on (pos) | 246 | 405 | 172 | 150 to 500 |
-| down shift off to R2 on (pos) | 257 | 397 | 199 | 150 to 500 |
-| down shift off to P0 on, end of hold (pos) | 252 | 362 | 204 | 150 to 500 |
-| R2 off to the up shift on (neg) | 242 | 387 | 164 | 150 to 500 |
-| up shift off to R2 on (neg) | 271 | 449 | 201 | 150 to 500 |
-| up shift off to P0 on, end of hold (neg) | 262 | 406 | 202 | 150 to 500 |
-| R1 off to SS on | 307 | 497 | 217 | 150 to 500 |
-| SS off to R1 on | 273 | 454 | 194 | 150 to 500 |
-| SS off to the down shift off, end of hold (pos) | 297 | 478 | 215 | 150 to 500 |
-| SS off to the up shift off, end of hold (neg) | 213 | 387 | 153 | 150 to 500 |
+| R1 and R2 off to S1 and S2 off, at the sample (gap_ref_trk_ps) | 319 | 531 | 246 | 150 to 500 |
+| S1 and S2 off to R1 and R2 on again after the sample (gap_trk_ref_ps) | 463 | 805 | 320 | 150 to 500 |
+| S1 off to strobe on | 1284 | 2185 | 943 | 150 to 500 |
+| R2 off to the down shift on (pos) | 348 | 612 | 237 | 150 to 500 |
+| down shift off to R2 on (pos) | 281 | 432 | 227 | 150 to 500 |
+| down shift off to P0 on, end of hold (pos) | 258 | 397 | 216 | 150 to 500 |
+| R2 off to the up shift on (neg) | 319 | 548 | 212 | 150 to 500 |
+| up shift off to R2 on (neg) | 324 | 545 | 231 | 150 to 500 |
+| up shift off to P0 on, end of hold (neg) | 294 | 501 | 215 | 150 to 500 |
+| R1 off to SS on | 404 | 688 | 283 | 150 to 500 |
+| SS off to R1 on | 307 | 511 | 219 | 150 to 500 |
+| SS off to the down shift off, end of hold (pos) | 338 | 537 | 265 | 150 to 500 |
+| SS off to the up shift off, end of hold (neg) | 253 | 450 | 189 | 150 to 500 |
 
-The table is from `signoff sim signoff/kavos.toml gaps --corner tt,ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on the cells as committed, with bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample (doc/notes/sampling_instant_refresh.md). Every gap is at least 153 ps at ff_hot. Two are longer than the plan's 500 ps at ss_cold, on purpose: R1 and R2 close again after the sample through their boosters (627 ps), and the strobe waits for R1's phase and eight buffers after that, so that the comparator reads the top plates with B1 back at VCM (1482 ps, which leaves the comparator 4.8 ns of decide). Those two are in gap_max_ps. The sample is taken where R1 and R2 open: the sampler phase passes five buffers, so S1 and S2 open 174 to 330 ps later, measured from R1 and R2 at VCM + 0.3 V to the samplers at 0.3 V above the top of the input range (1.6 V); R1 and R2 close again 253 to 627 ps after the samplers pass 0.3 V above the bottom of the range (0.8 V). In the refresh, R1's and R2's gates are at 0 V (54 ns), and they stand at 2.45 V (ss_cold), 2.62 V (tt) and 2.78 V (ff_hot) again at the end of track. SS conducted 0.97 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8 to 13 mV is the edge of one crossing the other's low level).
-
-Before this change (commit 8acb7c9 and the cells of attempt 29) the gaps were 159 to 225 ps at ff_hot and 361 to 489 ps at ss_cold. The gaps of 2026-12-23, before the fingers, the booster mend and the end-of-hold order, were 155 to 230 ps at ff_hot and 361 to 489 ps at ss_cold.
+The table is from `signoff sim CONFIG gaps --corner tt,ss_cold,ff_hot --samples 0 -j 3` of 2026-12-25 on the committed cells in a scratch copy, where CONFIG was the configuration that scripts/block_config.py writes for `make blocks` (the same text, under another name): the core's schematic, with every standard cell extracted from the kit's layout. Every gap is at least 189 ps at ff_hot. At ss_cold ten gaps are longer than the plan's 500 ps. Two of them are long on purpose: R1 and R2 close again after the sample through their boosters, and the strobe waits for R1's phase and eight buffers after that, so that the comparator reads the top plates with B1 back at VCM. The other eight (501 to 688 ps) are on `signoff/pending` as phase_gaps. The extracted cells are slower at the cold, low-supply corner. The circuit of commit debf08e gave the same gaps within 27 ps (538, 832 and 2215 ps for the first three rows at ss_cold), and with the kit's plain cell netlists the same bench had given 330, 627 and 1482 ps there, with only the two long ones past 500 ps. The sample is taken where R1 and R2 open: the sampler phase passes five buffers, so S1 and S2 open 246 to 531 ps later, measured from R1 and R2 at VCM + 0.3 V to the samplers at 0.3 V above the top of the input range (1.6 V). In the refresh, R1's and R2's gates are at 0 V, and they stand at 2.45 V (ss_cold), 2.62 V (tt) and 2.78 V (ff_hot) again at the end of track. SS conducted 1.28 ns after the stack input crossed its midpoint at ss_cold, and dpos and dneg were never high together (8.5 to 13.2 mV is the edge of one crossing the other's low level).
 
 Before the NAND complement enables, six gaps at ss_cold reached 509 to 1300 ps, because the complement enables of R1 and R2 came from OR gates that rose late, so the gate pull-down of each vcm_switch fought its booster at turn-on.
 
@@ -95,18 +93,18 @@ The last row shows where the decision register's setup window lies. Where the de
 
 The power bench (benches/power.sp) places the sequencer, the phase generator (nonoverlap), the sign comparator and kavos_core one by one, wired as spice/kavos.spice wires them, and feeds each block from a supply source of its own. Its stimulus is that of the sfdr bench without the DC conversions: the supply ramps from 0 V with rst_n low, and after reset the stage converts a lead-in and eight conversions of the full-scale 9.375 MHz sine. Each supply is averaged over the eight whole conversions from the lead-in's sample to the last sample. The bench's clock, reset and calibration drivers and the next stage's comparator sit on supplies of their own, and vcm and vhalf are measured at their sources. power_total_mw is the sum of the four blocks, which is what the sfdr bench measures on one supply as power_mw. The references are left out of it, as they are of power_mw.
 
-The figures below are from `signoff sim signoff/kavos.toml power --corner tt --samples 0` runs of 2026-12-24 on the extracted core: on commit f0486cf (the first layout of the fingers, whose every finger had its own riser to the routing channel), on commit 5b20835 (the fingers joined above each device, doc/notes/fingered_feedthrough.md, before the booster mend), on commit 8acb7c9 (the mended boosters of attempt 26 and the end-of-hold order), and on the cells as committed (attempt 29, whose sampler XM3 is 1 um again). `make blocks` reruns the bench at tt on the extracted core and writes build/blocks/power.tt.txt.
+Every standard cell is simulated from the kit's own layout, extracted with its junctions and the wiring inside the cell, as in the stage benches. The wiring between the sequencer's cells is not simulated. The figures below are from `signoff sim signoff/kavos.toml power --corner tt --samples 0` of 2026-12-25 on the extracted core: on commit debf08e, the first with the cells extracted, whose stage missed the power row, and on the committed circuit. `make blocks` reruns the bench at tt and writes build/blocks/power.tt.txt.
 
-| Block | Figure | f0486cf | 5b20835, before the mend | 8acb7c9, attempt 26 | attempt 29, before the refresh | as committed, with the refresh |
-|---|---|---|---|---|---|---|
-| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 268.4 uW | 162.7 uW | 210.3 uW | 202.3 uW | 236.0 uW |
-| phase drivers (nonoverlap) | power_drivers_mw | 123.2 uW | 110.0 uW | 118.3 uW | 117.3 uW | 177.2 uW |
-| sequencer | power_sequencer_mw | 35.6 uW | 35.6 uW | 35.9 uW | 35.9 uW | 41.1 uW |
-| sign comparator | power_comparator_mw | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW | 3.0 uW |
-| stage supply, the sum of the four | power_total_mw | 430.2 uW | 311.3 uW | 367.6 uW | 358.6 uW | 457.3 uW |
-| vcm and vhalf | power_references_mw | 31.8 uW | 26.1 uW | 25.1 uW | 24.9 uW | 36.7 uW |
+| Block | Figure | debf08e | as committed |
+|---|---|---|---|
+| kavos_core (its fourteen boosters, the core's only supply load) | power_core_mw | 256.0 uW | 252.9 uW |
+| phase generator (nonoverlap) | power_drivers_mw | 185.0 uW | 167.3 uW |
+| sequencer | power_sequencer_mw | 87.3 uW | 69.9 uW |
+| sign comparator | power_comparator_mw | 3.3 uW | 3.3 uW |
+| stage supply, the sum of the four | power_total_mw | 531.6 uW | 493.4 uW |
+| vcm and vhalf | power_references_mw | 36.0 uW | 36.1 uW |
 
-The columns before the last are from the commits named above, and the last from `signoff sim signoff/kavos.toml power --corner tt --samples 0` of 2026-12-24 on the cells as committed: bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample, and the 35 um samplers (doc/notes/sampling_instant_refresh.md). R1 and R2 now close three times a conversion, so their four boosters charge three times and their two phase drivers switch three times as often: the drivers rose by 60 uW, the core's boosters by 34 uW (with the wider samplers) and the sequencer, which gained the refresh flip-flop, by 5 uW. The stage draws 0.457 mW at tt against the 0.46 mW budget, and the sfdr bench at tt on the same circuit printed power_mw = 0.4581. With the refresh alone, before the re-close, the same bench gave 0.398 mW. The shorter risers took about 100 uW off the boosters, which charge their gate and pg wiring in every conversion. The mend added 40 uW there: XM11 lifts each gate from the supply before the boost capacitor takes over, and the wider XM2 adds to the nodes each booster charges. The stage draws 0.359 mW at tt against the 0.46 mW budget. The sfdr bench at tt on the same circuits printed power_mw = 0.4314 (f0486cf), 0.3123 (5b20835), 0.3676 (8acb7c9) and 0.3592 (attempt 29), within 1.2 uW of each sum. The sfdr bench averages 32 conversions of the sine, and its supply also feeds the next stage's comparator (6 nW). The earlier split in doc/notes/power_extracted_core.md (305, 120, 84 and 3 uW) was measured before the sequencer was synthesized to single-drive cells and before the fingers.
+On debf08e the sfdr bench at tt printed power_mw = 0.5324, and with the kit's plain cell netlists the same circuit had drawn 0.4581 mW in the CI run of commit 3fdb208. The extracted cells more than double the sequencer, whose flip-flops switch their own clock inverters at 160 MHz, and their slower edges cost the boosters about 20 uW. The committed circuit has one latch in place of three of the sequencer's flip-flops, P1 at 24 um in place of 40, and phase drivers sized for their extracted loads (doc/notes/standard_cell_power.md). R1 and R2 close three times a conversion, so their four boosters and their four phase drivers are the largest single share.
 
 ## Device voltages
 

@@ -34,9 +34,9 @@ A conversion takes eight periods of clk, 6.25 ns each, 50 ns in all. Period 0 be
 | 5 | 31.25 to 37.5 ns | stack | pos or neg, stack |
 | 6 to 7 | 37.5 to 50 ns | hold | pos or neg, stack, ready |
 
-The input is sampled where track falls at R1 and R2, the switches that tie the bottom plates of C1 and C2 to VCM, just after the rising edge that ends period 2. They open 0.17 to 0.33 ns before the samplers (bottom-plate sampling, the gaps bench's gap_ref_trk_ps), so the instant is set by switches whose input is constant, and close again once the samplers are off, to hold the bottom plates at VCM until the stack and the shift. R1 and R2 also open while refresh is high and close again at 12.5 ns, so that their boosted gates are set on plates that have settled and no longer carry the previous conversion's decision. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
+The input is sampled where track falls at R1 and R2, the switches that tie the bottom plates of C1 and C2 to VCM, just after the rising edge that ends period 2. They open 0.25 to 0.53 ns before the samplers (bottom-plate sampling, the gaps bench's gap_ref_trk_ps), so the instant is set by switches whose input is constant, and close again once the samplers are off, to hold the bottom plates at VCM until the stack and the shift. R1 and R2 also open while refresh is high and close again at 12.5 ns, so that their boosted gates are set on plates that have settled and no longer carry the previous conversion's decision. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
 
-The comparator decides during period 3, strobed once R1 and R2 hold the bottom plates at VCM again. One flip-flop samples the decision, or cal_sign when cal_en is high, on the rising edge that ends decide. sign changes on that edge and holds until the same edge of the next conversion, so it is stable while ready is high. pos and neg are loaded from that flip-flop half a period later.
+The comparator decides during period 3, strobed once R1 and R2 hold the bottom plates at VCM again. One flip-flop samples the decision, or cal_sign when cal_en is high, on the rising edge that ends decide. sign changes on that edge and holds until the same edge of the next conversion, so it is stable while ready is high. pos or neg rises from that flip-flop's output half a period later, on the falling clock edge.
 
 The residue settles to within 1 mV of its final value 5 ns after the rising edge that begins stack (the settling row, judged at ss_cold). It is valid from the rise of ready to the edge that ends period 7, where track rises for the next conversion. Your SAR must sample it while ready is high. The testbenches read it 0.5 ns before ready falls.
 
@@ -78,8 +78,8 @@ Each row is tagged with the view it was measured on:
 
 | View | Meaning |
 |---|---|
-| extracted | The stage testbench simulates kavos_core as extracted from the drawn layout (capacitance only), with the sequencer, the phase generator and the comparators as schematics. core_gain simulates the extracted core alone, and core_area is the drawn core's bounding box. |
-| schematic | The schematic alone. offset_sigma simulates the StrongARM comparator by itself. |
+| extracted | The stage testbench simulates kavos_core as extracted from the drawn layout (capacitance only), with every standard cell (the sequencer, the phase generator's gates, the comparators' output latches) extracted from the kit's own cell layout and the phase drivers and the StrongARM transistors as schematics. core_gain simulates the extracted core alone, and core_area is the drawn core's bounding box. |
+| schematic | The schematic alone, with its standard cells extracted from the kit's cell layouts. offset_sigma simulates the StrongARM comparator by itself. |
 | model | The real-number model of the stage. |
 
 Note that signoff labels every stage row "schematic" in its own table, because the stage's configuration is of kind models. The script tags a row extracted when the netlist of each of its run folders holds the extracted kavos_core.
@@ -163,7 +163,7 @@ The 1024-point spectrum of the real-number model at tt. Source: /tmp/ci6/main/bu
 
 ![kavos_core layout](kavos_core.png)
 
-The drawn core measures 325 um by 247 um. The picture is made from build/kavos_core.gds, which layout/kavos_core.py draws, by `make layout-png`, and it is not part of the sign-off run.
+The drawn core measures 371.6 um by 226.4 um. The picture is made from build/kavos_core.gds, which layout/kavos_core.py draws, by `make layout-png`, and it is not part of the sign-off run.
 
 ## Regenerating this datasheet
 

@@ -24,7 +24,7 @@ where vd is the input held when track fell, dvd/dt its slope over the half nanos
 
 ## The model bench
 
-The `model` bench in `signoff/kavos.toml` runs `python3 python/model_bench.py` once a corner. In its run folder it runs three decks on the simulated netlist (the extracted core, and the comparator, phase generator and sequencer as schematics):
+The `model` bench in `signoff/kavos.toml` runs `python3 python/model_bench.py` once a corner. In its run folder it runs three decks on the simulated netlist (the extracted core and standard cells, and the comparator's and the phase generator's own transistors as schematics):
 
 | Folder | Deck | Result |
 |---|---|---|
