@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -126,6 +127,32 @@ def stage_conversions(folder, header, netlist, netlist_text, vdd, temperature, c
     return conversions
 
 
+def block_decks(folder, header, netlist, netlist_text, vdd, temperature, corner):
+    # measure the blocks alone
+    print(f"offset: strongarm alone by benches/offset.sp at {corner}")
+    offset = comparator_offset(folder / "offset", header, netlist, netlist_text, temperature)
+    print(f"noise: .noise of the held network and kT/C at {temperature:g} C")
+    noise = sampled_noise(folder / "noise", header, netlist, netlist_text, temperature)
+    print(f"aperture: benches/aperture.sp, ramps through vd = 0 under every pair of forced signs after "
+          f"vd = 0 and +/-0.7 V at {corner}")
+    memory = aperture_terms(folder / "aperture", header, netlist, netlist_text, vdd, temperature)
+    errors = memory.errors
+    print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
+          f"k {memory.slope * 1e3:.3f} +/- {errors['slope'] * 1e3:.3f}, "
+          f"k1 {memory.slope_previous * 1e3:.3f} +/- {errors['slope_previous'] * 1e3:.3f}, "
+          f"k0 {memory.slope_present * 1e3:.3f} +/- {errors['slope_present'] * 1e3:.3f} mV per V/ns, "
+          f"k2 {memory.slope_square * 1e3:.3f} +/- {errors['slope_square'] * 1e3:.3f} mV per V^2 V/ns "
+          f"(standard errors from {memory.freedom} degrees of freedom, residuals {memory.sigma * 1e6:.1f} uV rms)")
+    print(f"aperture: not used by the model: S {memory.shift * 1e3:.4f} mV, offset {memory.offset * 1e3:.4f} mV, "
+          f"gain {memory.gain:.5f}, |vd| term {memory.even * 1e3:.4f} mV/V, vd dvd/dt term "
+          f"{memory.slope_level * 1e3:.3f} mV per V V/ns, |dvd/dt| term {memory.slope_size * 1e3:.3f} mV per V/ns, "
+          f"previous input {memory.previous_input * 1e3:.4f} +/- {errors['previous_input'] * 1e3:.4f} mV/V and "
+          f"times dvd/dt {memory.slope_previous_input * 1e3:.3f} +/- {errors['slope_previous_input'] * 1e3:.3f} "
+          f"mV per V V/ns")
+
+    return offset, noise, memory
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="kavos model bench")
     parser.add_argument("--part", choices=("full", "characterise"), default=os.environ.get("KAVOS_MODEL_PART", "full"),
@@ -139,33 +166,17 @@ def main(argv=None):
 
     try:
         netlist_text = netlist.read_text()
-
-        # measure the blocks alone
-        print(f"offset: strongarm alone by benches/offset.sp at {corner}")
-        offset = comparator_offset(folder / "offset", header, netlist, netlist_text, temperature)
-        print(f"noise: .noise of the held network and kT/C at {temperature:g} C")
-        noise = sampled_noise(folder / "noise", header, netlist, netlist_text, temperature)
-        print(f"aperture: benches/aperture.sp, ramps through vd = 0 under every pair of forced signs after "
-              f"vd = 0 and +/-0.7 V at {corner}")
-        memory = aperture_terms(folder / "aperture", header, netlist, netlist_text, vdd, temperature)
-        errors = memory.errors
-        print(f"aperture: m1 {memory.previous * 1e3:.4f} mV, m2 {memory.pair * 1e3:.4f} mV, "
-              f"k {memory.slope * 1e3:.3f} +/- {errors['slope'] * 1e3:.3f}, "
-              f"k1 {memory.slope_previous * 1e3:.3f} +/- {errors['slope_previous'] * 1e3:.3f}, "
-              f"k0 {memory.slope_present * 1e3:.3f} +/- {errors['slope_present'] * 1e3:.3f} mV per V/ns, "
-              f"k2 {memory.slope_square * 1e3:.3f} +/- {errors['slope_square'] * 1e3:.3f} mV per V^2 V/ns "
-              f"(standard errors from {memory.freedom} degrees of freedom, residuals {memory.sigma * 1e6:.1f} uV rms)")
-        print(f"aperture: not used by the model: S {memory.shift * 1e3:.4f} mV, offset {memory.offset * 1e3:.4f} mV, "
-              f"gain {memory.gain:.5f}, |vd| term {memory.even * 1e3:.4f} mV/V, vd dvd/dt term "
-              f"{memory.slope_level * 1e3:.3f} mV per V V/ns, |dvd/dt| term {memory.slope_size * 1e3:.3f} mV per V/ns, "
-              f"previous input {memory.previous_input * 1e3:.4f} +/- {errors['previous_input'] * 1e3:.4f} mV/V and "
-              f"times dvd/dt {memory.slope_previous_input * 1e3:.3f} +/- {errors['slope_previous_input'] * 1e3:.3f} "
-              f"mV per V V/ns")
-
-        # run the whole stage and fit the model from its DC conversions and fold
         count = model.STAGE.conversions if full else model.STAGE.first_sine
-        print(f"stage: {count} conversions on transistors{'' if full else ', no sine record'}")
-        stage = stage_conversions(folder / "stage", header, netlist, netlist_text, vdd, temperature, count)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            # start the whole stage first
+            # Its record is the bench's longest deck, so it runs beside the block decks, one ngspice
+            # process each, and the corner takes the time of the longest deck alone.
+            print(f"stage: {count} conversions on transistors{'' if full else ', no sine record'}")
+            staged = pool.submit(stage_conversions, folder / "stage", header, netlist, netlist_text, vdd, temperature, count)
+            offset, noise, memory = block_decks(folder, header, netlist, netlist_text, vdd, temperature, corner)
+            stage = staged.result()
+
+        # fit the model from the stage's DC conversions and fold
         for conversion in stage[:model.STAGE.first_sine]:
             print(f"stage: vd {conversion.vd:8.4f} V  residue {conversion.residue:8.4f} V  D1 {conversion.d1:+d}")
         fit = model.characterise(stage, model.STAGE)

@@ -67,7 +67,7 @@ module sequencer (
     end
 
     // Delay the decode of period 1 and periods 4 to 7 by half a period
-    // A latch open while clk is low does the work of a falling-edge flop at about half the clock
+    // A latch open while clk is low does the work of a falling-edge flop at about two thirds of the clock
     // power, because lag_in moves only just after rising edges. lag needs no reset: every output
     // it reaches is also gated by step, which the reset clears, and the latch opens before step leaves 0.
     assign lag_in = step[3] | (step[0] & ~step[1]);

@@ -206,6 +206,11 @@ def test_missing_cells_stop_the_bench():
     model_bench.check_cells("offset", "Xdut a b c q qb vdd 0 strongarm\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1", netlist)
     with pytest.raises(model_bench.BenchError, match="sky130_fd_sc_hd__buf_4"):
         model_bench.check_cells("offset", "Xclk a 0 0 v v clk sky130_fd_sc_hd__buf_4\nXdut a b c q qb vdd 0 strongarm", netlist)
+    print("an inline comment after an instance names no subcircuit")
+    commented = "XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 $ 19 fF when evaluated\nXdut a b c q qb vdd 0 strongarm ; latch\n"
+    model_bench.check_cells("offset", commented, netlist)
+    with pytest.raises(model_bench.BenchError, match="latch"):
+        model_bench.check_cells("offset", "Xdut a b c q qb vdd 0 latch $ strongarm\n", netlist)
 
 
 def test_parameters_are_printed_as_reals():

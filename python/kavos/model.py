@@ -351,7 +351,8 @@ def subcircuit_names(text):
     """Subcircuits that a SPICE text defines, and those that its X lines instantiate."""
     defined, used = set(), set()
     for line in text.splitlines():
-        fields = line.split()
+        # drop an inline comment, which ngspice starts with $ or ;
+        fields = re.split(r"\s\$|;", line, maxsplit=1)[0].split()
         if not fields:
             continue
         if fields[0].lower() == ".subckt" and len(fields) > 1:

@@ -94,7 +94,7 @@ make test
 | 5 | stack | pos or neg, stack |
 | 6 to 7 | hold | pos or neg, stack, ready |
 
-The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.25 to 0.53 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
+The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.25 to 0.54 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
 
 The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.1 mV over ready at tt (2.8 to 3.5 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the CI run of commit 74e2583 on 2026-12-24 (extracted core), and `doc/datasheet.md` describes how it is measured.
 
@@ -141,6 +141,6 @@ The planted fault `sign_out_of_reset` (tests/faults/sign_out_of_reset.patch) tak
 | scripts/ | the sequencer's synthesis script and netlister, `make cpu` and `make datasheet` |
 | doc/ | the datasheet and its plots, the design review, the block bench results and the notes on design failures |
 
-The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`, `overstress`, `power`) are not rows of the specification and run with `make blocks`: the first four at every corner on the core's schematic, whose inner nodes they probe, with the standard cells extracted as in the stage benches (`scripts/block_config.py` writes that configuration into build/blocks), `overstress` (the largest Vgs, Vgd and Vds of every MOSFET of the core and the phase drivers) on the schematic with the kit's plain cell netlists at ff_hot and ss_cold, and `power` (the supply power of each block) on the extracted core and cells at tt. Their results are in `doc/blocks.md`. Twenty core devices at ff_hot and four at ss_cold stay past the overstress rule by at most 0.31 V, which `signoff/pending` lists as `device_voltage`.
+The block benches (`vcm_ron`, `bootstrap`, `gaps`, `race`, `overstress`, `power`) are not rows of the specification and run with `make blocks`: the first four at every corner on the core's schematic, whose inner nodes they probe, with the standard cells extracted as in the stage benches (`scripts/block_config.py` writes that configuration into build/blocks), `overstress` (the largest Vgs, Vgd and Vds of every MOSFET of the core and the phase drivers) on the schematic with the kit's plain cell netlists at ff_hot and ss_cold, and `power` (the supply power of each block) on the extracted core and cells at tt. Their results are in `doc/blocks.md`. Twenty core devices at ff_hot and two at ss_cold stay past the overstress rule by at most 0.28 V, which `signoff/pending` lists as `device_voltage`.
 
 The noise bench is a command bench, so that it runs unchanged on the schematic and on the extracted core. `python/noise_bench.py` reads the netlist that signoff simulates, finds the MIM units of C1, C2 and CX by the nets they join, names each floating node as that netlist does (`xssp.bt` in the schematic, `xssp_bt` once flat), and fills in `benches/noise.sp`. It stops before simulating if a unit on a plate net joins a pair that belongs to no capacitor, or if a capacitor or net is missing. `doc/notes/noise_bench_extracted.md` shows how to try it on a flat netlist.

@@ -34,7 +34,7 @@ A conversion takes eight periods of clk, 6.25 ns each, 50 ns in all. Period 0 be
 | 5 | 31.25 to 37.5 ns | stack | pos or neg, stack |
 | 6 to 7 | 37.5 to 50 ns | hold | pos or neg, stack, ready |
 
-The input is sampled where track falls at R1 and R2, the switches that tie the bottom plates of C1 and C2 to VCM, just after the rising edge that ends period 2. They open 0.25 to 0.53 ns before the samplers (bottom-plate sampling, the gaps bench's gap_ref_trk_ps), so the instant is set by switches whose input is constant, and close again once the samplers are off, to hold the bottom plates at VCM until the stack and the shift. R1 and R2 also open while refresh is high and close again at 12.5 ns, so that their boosted gates are set on plates that have settled and no longer carry the previous conversion's decision. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
+The input is sampled where track falls at R1 and R2, the switches that tie the bottom plates of C1 and C2 to VCM, just after the rising edge that ends period 2. They open 0.25 to 0.54 ns before the samplers (bottom-plate sampling, the gaps bench's gap_ref_trk_ps), so the instant is set by switches whose input is constant, and close again once the samplers are off, to hold the bottom plates at VCM until the stack and the shift. R1 and R2 also open while refresh is high and close again at 12.5 ns, so that their boosted gates are set on plates that have settled and no longer carry the previous conversion's decision. The input may move at any other time, as the sine of the sfdr testbench does. Note that a step of the input while the residue is held reaches outp and outn through the open samplers (see the feedthrough below), so the DC testbenches step their input 1 ns into track.
 
 The comparator decides during period 3, strobed once R1 and R2 hold the bottom plates at VCM again. One flip-flop samples the decision, or cal_sign when cal_en is high, on the rising edge that ends decide. sign changes on that edge and holds until the same edge of the next conversion, so it is stable while ready is high. pos or neg rises from that flip-flop's output half a period later, on the falling clock edge.
 
