@@ -69,7 +69,7 @@ def comparator_offset(folder, header, netlist, netlist_text, temperature):
 def sampled_noise(folder, header, netlist, netlist_text, temperature):
     # kT/C of C1, C2 and CX plus the worse direction's hold noise, as the noise bench sums them
     deck, _ = write_deck(NOISE_TEMPLATE.read_text(), netlist, header)
-    check_cells("noise", deck, netlist_text)
+    check_cells("noise", deck, netlist_text, ("spice/strongarm.spice",))
     run_deck(folder, deck, temperature)
     frozen, hold, _ = residue_noise(folder, temperature)
     return (frozen + hold) ** 0.5

@@ -96,7 +96,7 @@ make test
 
 The sample is taken where track falls at R1 and R2, whose input is VCM: they open 0.25 to 0.54 ns before the samplers (bottom-plate sampling). They also open while refresh is high and close again at the start of period 2, so that their boosted gates are set on plates that have settled, and once the samplers are off they close again and hold the bottom plates at VCM until the stack and the shift. The comparator is strobed after that. One flip-flop samples the decision at the edge that ends decide, and pos or neg rises from it half a period later, when a latch that is open while the clock is low passes step[3] on. The same latch delays period 1 by half a period for refresh.
 
-The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.1 mV over ready at tt (2.8 to 3.5 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the CI run of commit 74e2583 on 2026-12-24 (extracted core), and `doc/datasheet.md` describes how it is measured.
+The held residue follows the input a little while ready is high. The open samplers and their input wiring couple about 0.7 % of the input onto it, so a full-scale 9.375 MHz input moves the residue by 3.8 mV over ready at tt (3.5 to 4.3 mV over the corners), and the SAR behind the stage must take the residue at one instant. The sfdr row reads it 0.5 ns before ready falls. The figure is the swing bench's ready_drift_mv in the whole `.ci/run` of commit 6df2e71 on 2026-12-25 (extracted core and standard cells), and `doc/datasheet.md` describes how it is measured.
 
 ## Sequencer checks
 
@@ -110,13 +110,15 @@ The held residue follows the input a little while ready is high. The open sample
 
 On the final design, OpenSTA then times each corner in a session of its own with that corner's Liberty, the SDC and the extracted SPEF, and `check_setup` must find nothing unconstrained. The bench prints `violations` (the detailed router's DRC violations plus those of `check_antennas`) and the worse of the two corners' setup and hold slack. Note that the SPEF is extracted at nominal RC for both corners.
 
+The results below are from the whole `.ci/run` of commit 6df2e71 on 2026-12-25.
+
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | logic_bench | logic.failures | at most 0 | 0 |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |
 | flow_violations | flow.violations | at most 0 | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.1585 ns (slow corner, neg to its port) |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.2069 ns (fast corner) |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.1189 ns (slow corner, the latch to the neg port) |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.2169 ns (fast corner, sign_in to the sign register) |
 
 The planted fault `sign_out_of_reset` (tests/faults/sign_out_of_reset.patch) takes the sign register out of the asynchronous reset, and `logic_reset` catches it with 3179 unknown outputs.
 

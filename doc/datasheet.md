@@ -40,15 +40,15 @@ The comparator decides during period 3, strobed once R1 and R2 hold the bottom p
 
 The residue settles to within 1 mV of its final value 5 ns after the rising edge that begins stack (the settling row, judged at ss_cold). It is valid from the rise of ready to the edge that ends period 7, where track rises for the next conversion. Your SAR must sample it while ready is high. The testbenches read it 0.5 ns before ready falls.
 
-The held residue is not frozen while ready is high. The open samplers and their input wiring couple about 0.6 % of the input onto the held residue, so a full-scale input near Nyquist moves the residue by 3.1 mV over ready at tt, about 1.8 LSBs of a 10-bit SAR that spans ±0.87 V. Your SAR must therefore take the residue at one instant, and its sample-and-hold or first comparison sets that instant. The sfdr row reads the residue 0.5 ns before ready falls, where the coupling is linear in the input and adds no spur.
+The held residue is not frozen while ready is high. The open samplers and their input wiring couple about 0.7 % of the input onto the held residue, so a full-scale input near Nyquist moves the residue by 3.8 mV over ready at tt, about 2.3 LSBs of a 10-bit SAR that spans ±0.87 V. Your SAR must therefore take the residue at one instant, and its sample-and-hold or first comparison sets that instant. The sfdr row reads the residue 0.5 ns before ready falls, where the coupling is linear in the input and adds no spur.
 
 | Feedthrough at tt | Value |
 |---|---|
-| residue movement over ready, full-scale 9.375 MHz sine (ready_drift_mv) | 3.11 mV |
+| residue movement over ready, full-scale 9.375 MHz sine (ready_drift_mv) | 3.85 mV |
 | input movement over the same window | 535 mV |
-| ratio | 0.58 % |
+| ratio | 0.72 % |
 
-The swing testbench converts the sine so that it is sampled near +0.8 V and crosses zero in the middle of ready, where it moves fastest, and it takes the residue's largest minus smallest value from 0.5 ns after ready rises to 0.5 ns before it falls. The figures come from the swing bench at tt in the CI run of commit 74e2583 on 2026-12-24 (extracted core). At ss_cold and ff_hot the same run gave 2.79 and 3.48 mV.
+The swing testbench converts the sine so that it is sampled near +0.8 V and crosses zero in the middle of ready, where it moves fastest, and it takes the residue's largest minus smallest value from 0.5 ns after ready rises to 0.5 ns before it falls. The figures come from the swing bench at tt in the whole `.ci/run` of commit 6df2e71 on 2026-12-25 on seven cores (extracted core and standard cells). At ss_cold and ff_hot the same run gave 3.45 and 4.30 mV.
 
 ### Reset
 
