@@ -77,15 +77,15 @@ With a step of 20 ps, HD2 lies below -85 dBc at every corner (-90.8, -86.6 and -
 
 ## Sequencer and phase generator race
 
-The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold. Runs: `signoff sim signoff/kavos.toml race --corner CORNER --schematic` of 2026-12-23, with the Johnson-counter sequencer synthesized to single-drive cells and the NAND complement enables of doc/notes/phase_enable_complements.md.
+The race bench runs the synthesized sequencer and the phase generator with the core's gate loads, and steps the comparator decision (sign_in) across the clock edge that ends decide in 41 conversions, 10 ps apart (from 250 ps before to 150 ps after the clock source's edge). A conversion is bad when dpos and dneg are ever high together, or when not exactly one of them is high from the rise of ser to the end of hold.
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
 | bad conversions | 0 of 41 | 0 of 41 |
-| worst delay from the falling clock edge of shift to dpos or dneg | 1763 ps | 839 ps |
-| conversions whose register took the new decision | 0 of 41 | 6 of 41 |
+| worst delay from the falling clock edge of shift to dpos or dneg | 2727 ps | 1192 ps |
+| conversions whose register took the new decision | 0 of 41 | 1 of 41 |
 
-The table is from `signoff sim signoff/kavos.toml race --corner ss_cold,ff_hot --samples 0 --schematic` of 2026-12-24 on commit 18df94d, the cells as committed, with the re-close of R1 and R2 after the sample. Before that re-close, with the refresh and bottom-plate sampling, the same bench gave the same counts and 1325 and 570 ps; R2 was then already open at the shift, while now the shift switches wait for R2's gate to fall first, which is probably the added delay (the waveforms were not read for it). On commit 8acb7c9 the same bench gave the same counts and 1747 and 829 ps, after the end-of-hold selector had added 56 to 115 ps (1632 and 773 ps before it). The R2 enable no longer takes idle and a NOR of pos and neg, which lightens the shift path's shared nets; that change was not run apart.
+The table is from `signoff sim build/blocks/kavos_blocks.toml race --corner ss_cold,ff_hot --samples 0 -j 1` of 2026-12-25 on the committed cells: the core's schematic and every standard cell extracted from the kit's layout, with the sequencer's latch. With the kit's plain cell netlists and the sequencer's three falling-edge flip-flops, the same bench on commit 18df94d gave the same counts of bad conversions, 1763 and 839 ps, and 0 and 6 of 41. The circuit before the power mend was not run with the cells extracted, so the share of the cells and of the latch in the longer delay was not separated. The shift switches wait for R2's gate to fall first (R2 off to the shift on is 612 ps at ss_cold in the gaps bench), and at ss_cold dpos or dneg is up 0.4 ns before the edge that begins stack. The settle bench's conversions at ss_cold, which shift in both directions, still settle to within 0.40 mV.
 
 The last row shows where the decision register's setup window lies. Where the decision arrives too late, the register keeps the previous conversion's decision, so the stage still shifts in exactly one direction, but possibly the wrong one. That can only happen for an input so close to zero that the comparator resolves late, and a wrong direction there keeps every node in range (the swing bench forces 50 mV the wrong way).
 

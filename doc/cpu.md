@@ -184,3 +184,18 @@ Commit 0d3114c (74e2583 with the shift_swapped patch aimed at the end-of-hold se
 Commit 18df94d (bottom-plate sampling, the refresh and re-close of R1 and R2, the 35 um samplers and the aperture deck at 20 ps a step) was started at 17:11 with `HOME=(an empty folder) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh clone. At 18:12 a second whole run of commit 3fdb208 (18df94d with docs changed only) was started the same way under `taskset -c 2-7`, so from then on the two-core run shared the machine's memory with six busy cores. The two-core run was still in its model bench at 19:30, 139 minutes in, with the faults and the kavos_core configuration still to run, so a whole run of this circuit takes more than 100 minutes under two cores on this machine today; cpu_budget is back on `signoff/pending`. Its last line was not read before this page was written.
 
 By `python3 scripts/cpu_table.py --runs build/signoff/kavos/spec`, the runs that the two-core run had finished took (analysis CPU seconds, Newton iterations): sfdr 7676 s and 1,965,078 over its eight runs (940 to 1080 s a run, against 368 to 526 s in the two-core run of 27580b4 for 1,527,078 iterations), function 1311 s and 307,880, swing 433 s and 111,888, settle 226 s and 60,404. The six-core run's spec check took 3887 s of wall time; its 61 runs took 16,522 s and 11,531,161 iterations, of which sfdr 7581 s (1,965,078) and the model bench 6477 s (2,174,307; 2061 to 2223 s a corner). Against the run of 74e2583, sfdr's iterations rose by 24 % (the refresh and re-close gates in the phase generator and the wider samplers add edges) and the model bench's by 45 % (its aperture deck's 25 conversions and 20 ps step), while each iteration cost about twice the CPU time of that run, which is this machine's speed today.
+
+### On seven cores, with the standard cells extracted (2026-12-25)
+
+Commit 6df2e71 (every standard cell extracted from the kit's layout, the sequencer's latch, P1 at 24 um and the phase drivers sized for their loads) was run with `HOME=(an empty folder) CI=true /usr/bin/time -v taskset -c 0-6 bash .ci/run` on a fresh clone, with a copy of shared/ beside it. The eighth core ran the overstress, gaps and race block benches, and from 06:40 model bench runs of the next two commits (three corners, up to six ngspice processes) shared every core, so the run's times are longer than a machine to itself would give. `.ci/run` exited 0 after 5586 s of wall time (93 minutes) and 21,891 s of user CPU. kavos ended in SIGNOFF OPEN: the spec check passed 15 of 16 items in 3697 s, with model_sfdr open because its bench stopped at once on every corner (the check_cells fault that the next two commits mend), and the faults passed 3 of 3 in 1702 s. kavos_core ended in SIGNOFF PASS.
+
+| Bench | Runs | Analysis CPU seconds | Newton iterations |
+|---|---|---|---|
+| sfdr | 3 corners, 5 samples at tt | 14,770 | 1,888,749 |
+| function | 3 corners | 2086 | 295,264 |
+| swing | 3 corners | 1192 | 106,721 |
+| settle | ss_cold | 450 | 54,940 |
+| noise | 3 corners at 85 C | 145 | 8,470 |
+| offset | 40 samples at tt | 1004 | 6,893,391 |
+
+The sfdr run at tt took 1729 s for 239,461 iterations, against an average of about 950 s for about 246,000 a run in the six-core run of 3fdb208 on 2026-12-24, so each iteration cost about 1.8 times as much. Of that, about 1.1 comes from the extracted cells: a 150 ns copy of the power deck at tt took 128 s with the extracted cells and 117 s with the kit's plain netlists, run side by side by hand with one thread each (15,419 and 15,590 iterations). The rest is this machine's speed on the day. The model bench now runs its stage record beside its block decks, so a corner takes about the time of its longest deck. The model bench's own run on the mended code is given below.

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The three corners of the sign-off hold process, supply and temperature together. `make crossings` runs each block's shortest bench once more at the crossings that the specification's ranges allow, outside CI, from `crossings/crossings.toml`. Every block is simulated as its schematic there, the core included (it has no estimated wire loads once drawn), so the core gain reads about 0.08 above its extracted value.
+The three corners of the sign-off hold process, supply and temperature together. `make crossings` runs each block's shortest bench once more at the crossings that the specification's ranges allow, outside CI, from `crossings/crossings.toml`. Every block is simulated as its schematic there, the core included (it has no estimated wire loads once drawn), so the core gain reads about 0.08 above its extracted value. The standard cells are extracted from the kit's layouts, as in the sign-off, since 2026-12-25. The results below were taken before that, with the kit's plain cell netlists and the circuit before the power mend of doc/notes/standard_cell_power.md, and `make crossings` has not been run on the committed cells.
 
 ## Crossings
 

@@ -77,6 +77,10 @@ With `KAVOS_MODEL_PART=characterise` in the environment (or `--part characterise
 
 ## Results
 
+From `signoff sim signoff/kavos.toml model --samples 0 -j 3` of commit 5e9083d on 2026-12-25, with every standard cell extracted from the kit's layout and the power mend of doc/notes/standard_cell_power.md: at tt the model's SFDR is 79.88 dB against 80.81 on transistors (sfdr_error_db 0.93), at ff_hot 80.24 against 80.61 (0.36), and sndr_db is 66.03 and 65.71 dB. k1 is 0.155 and -0.016 mV per V/ns. At ss_cold the bench gave no figure: the aperture deck's conversions at vd = 0 were sampled at +/-0.131 V, 1.6 ns (at 80 mV/ns) from the ramps' zero crossings that the deck was laid out for, so the fit found no ramp with D1' +1, D1 +1 and a rising slope and refused the record. The slower extracted cells at ss_cold probably move the sample; the waveforms were not read to confirm it. The deck's timing has not been mended, and model_sfdr at ss_cold stays on `signoff/pending` with its figure of the earlier run below.
+
+### On the circuit before the standard cells were extracted
+
 From the model bench in the whole CI run of commit 3fdb208 on 2026-12-24 on six cores (`taskset -c 2-7`, fresh clone, empty HOME), on the extracted core with bottom-plate sampling, the refresh of R1 and R2 and their re-close after the sample, and the aperture deck at 20 ps a step; every figure but the transistor ones is the model's.
 
 | Figure | tt | ss_cold | ff_hot |
