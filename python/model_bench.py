@@ -24,9 +24,10 @@ OFFSET_DECK = ROOT / "benches" / "offset.sp"
 NOISE_TEMPLATE = ROOT / "benches" / "noise.sp"
 APERTURE_DECK = ROOT / "benches" / "aperture.sp"
 APERTURE_CONVERSIONS = 25
-OFFSET_INCLUDE = ".include spice/strongarm.spice"
+COMPARATOR = "spice/strongarm.spice"
+OFFSET_INCLUDE = f".include {COMPARATOR}"
 # schematics that the decks include themselves; the standard cells inside them come from the netlist
-STAGE_FILES = ("spice/kavos.spice", "spice/strongarm.spice", "spice/nonoverlap.spice", "build/sequencer.spice",
+STAGE_FILES = ("spice/kavos.spice", COMPARATOR, "spice/nonoverlap.spice", "build/sequencer.spice",
                "benches/stage.inc")
 SEED = 1
 
@@ -61,15 +62,15 @@ def comparator_offset(folder, header, netlist, netlist_text, temperature):
     deck = OFFSET_DECK.read_text()
     if deck.count(OFFSET_INCLUDE) != 1:
         raise BenchError(f"{OFFSET_DECK} no longer holds the line {OFFSET_INCLUDE!r}")
-    deck = deck.replace(OFFSET_INCLUDE, f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / "spice/strongarm.spice"}"')
-    check_cells("offset", deck, netlist_text, ("spice/strongarm.spice",))
+    deck = deck.replace(OFFSET_INCLUDE, f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT / COMPARATOR}"')
+    check_cells("offset", deck, netlist_text, (COMPARATOR,))
     return model.read_offset(run_deck(folder, deck, temperature)) * 1e-3
 
 
 def sampled_noise(folder, header, netlist, netlist_text, temperature):
     # kT/C of C1, C2 and CX plus the worse direction's hold noise, as the noise bench sums them
     deck, _ = write_deck(NOISE_TEMPLATE.read_text(), netlist, header)
-    check_cells("noise", deck, netlist_text, ("spice/strongarm.spice",))
+    check_cells("noise", deck, netlist_text, (COMPARATOR,))
     run_deck(folder, deck, temperature)
     frozen, hold, _ = residue_noise(folder, temperature)
     return (frozen + hold) ** 0.5

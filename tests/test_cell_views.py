@@ -1,16 +1,16 @@
-import re
 import tomllib
 from pathlib import Path
 
+from kavos.model import subcircuit_names
+
 ROOT = Path(__file__).resolve().parents[1]
-CELL = re.compile(r"^X\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*(?:\$.*)?$", re.M)
 
 
 def instantiated(paths):
     # standard cells that the circuits and benches place
     cells = set()
     for path in paths:
-        cells |= set(CELL.findall(path.read_text()))
+        cells |= {name for name in subcircuit_names(path.read_text())[1] if name.startswith("sky130_fd_sc_hd__")}
     return cells
 
 
